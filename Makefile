@@ -1,0 +1,47 @@
+# narkick: netlists, benches and the sign-off run.
+#   make            netlists, then the typical cold start (signoff sim ... coldstart --corner tt)
+#   make test       what CI runs: everything built, `signoff run signoff/narkick.toml`, the pending list, the time
+#   make block B=ring CORNER=tt TEMP=27 VDD=0.3 [WITH="ring"]   one block bench (bench/block/B.sp) in its own run folder
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+CELLS := ring pump psc core sw
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
+CORNER ?= tt
+TEMP ?= 27
+VDD ?= 0.3
+
+.PHONY: all netlist block test clean
+
+# CI: every netlist, the whole sign-off run, the pending list and the run's time (DR13). The verdict is
+# signoff's last line; `signoff run` exits non-zero on FAIL or ERROR, and so does this target.
+test: netlist
+	@start=$$(date +%s); \
+	signoff run signoff/narkick.toml; rc=$$?; \
+	echo; echo "== signoff/pending (rows and parts not met or not built yet)"; cat signoff/pending; \
+	echo; echo "CI time: $$(( $$(date +%s) - start )) s for signoff run signoff/narkick.toml"; \
+	exit $$rc
+
+all: netlist
+	signoff sim signoff/narkick.toml coldstart --corner tt
+
+netlist: $(NETLISTS)
+
+# core is hierarchical (det1, det2, rsel); its netlist carries those subcircuits.
+build/netlist/core.spice: xschem/det1.sch xschem/det2.sch xschem/rsel.sch xschem/det1.sym xschem/det2.sym xschem/rsel.sym
+build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+	@mkdir -p build/netlist "$(HOME)/.xschem"
+	$(XSCHEM) -o build/netlist $< >build/netlist/$*.log 2>&1 || { cat build/netlist/$*.log; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist $@ has no .subckt $*"; exit 1; }
+
+# one block bench; WITH="ring" adds other cells' netlists that the bench uses.
+block: build/netlist/$(B).spice $(WITH:%=build/netlist/%.spice)
+	@d=build/block/$(B)-$(CORNER)-$(TEMP)-$(VDD); mkdir -p $$d; \
+	printf '* models, temperature and supply for this run (written by make block)\n.lib "%s" %s\n.temp %s\n.param vdd=%s\n' \
+	  "$(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice" $(CORNER) $(TEMP) $(VDD) > $$d/corner.spice; \
+	cat build/netlist/$(B).spice $(WITH:%=build/netlist/%.spice) > $$d/cells.spice; \
+	cd $$d && ngspice -b $(CURDIR)/bench/block/$(B).sp > run.log 2>&1; rc=$$?; \
+	grep -E '^[a-z_0-9]+ *= ' run.log; grep -iE 'error|abort' run.log; exit $$rc
+
+clean:
+	rm -rf build spec

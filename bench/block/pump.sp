@@ -1,0 +1,145 @@
+narkick pump block bench: ring + pump, output current into a held VSTO, input power, charge-up of 50 pF
+* Run: make -C /work/main block B=pump WITH="ring" CORNER=tt TEMP=27 VDD=0.3
+* TEG: Voc = vdd (0 V until t = 0, then a 10 us ramp) behind 10 ohm. Per clock phase an estimated 0.1 pF
+* for psc and 1.2 pF for the flying caps' met3 bottom plates (3 % of 5 x 8 pF, estimate). No .ic, no kick.
+* Run 1: VSTO is brought up from 0 V to 1.0 V by a source behind 100 ohm (ramp 20 us, approached from below)
+*   and held. Over whole CK periods 100..140: iout_na = mean current into the hold source (the pump's net
+*   output), pin_uw = mean V(VIN) x I(VIN) (ring + buffers + pump), f_ck_khz; iout_prev_na over periods
+*   60..100 shows whether the output had settled. Run 1b repeats it at 1.26 V (iout_126_na, pin_126_uw).
+* Run 2: hold source removed (1 Tohm), every node from 0 V, VSTO on 50 pF: t_up_us when
+*   V(VSTO) >= V(VIN) + 0.3 V, t_13_us when V(VSTO) reaches 1.3 V, vfly_max_v the highest flying node.
+* Every transient ends on counted CK edges or on its event (stop when); stop times are guards only.
+.include corner.spice
+.include cells.spice
+Vteg teg 0 PWL(0 0 10u {vdd})
+Rs teg VIN 10
+Vhalt HALT 0 DC 0
+X1 VIN 0 HALT CK CKB ring
+X2 VIN 0 CK CKB VSTO pump
+Csto VSTO 0 50p
+Cpa CK 0 1.3p
+Cpb CKB 0 1.3p
+Vhold vh 0 PWL(0 0 20u 1.0)
+Rm VSTO vh 100
+* measurement helpers (bench only): CK as a fraction of VIN; VSTO above VIN; time
+Bm m 0 V = v(CK)/max(v(VIN), 1m)
+Bup up 0 V = v(VSTO) - v(VIN)
+Btm tm 0 V = time
+.save v(CK) v(VIN) i(Vteg) i(Vhold) v(VSTO) v(m) v(up) v(x2.a5) v(x2.b5)
+.control
+set num_threads=1
+let tguard = 5e-3
+* ---- probe: the 4th CK rise sizes the step of the runs
+stop when v(m) > 0.7
+tran 2n $&tguard
+let tnow = time[length(time)-1]
+if tnow > 0.99*tguard
+  echo "FAIL: ring did not start within the guard time"
+  quit
+end
+let nr = 0
+while nr < 3
+  delete all
+  stop when v(m) < 0.3
+  resume
+  delete all
+  stop when v(m) > 0.7
+  resume
+  let nr = nr + 1
+end
+let tlast = time[length(time)-1]
+meas tran tprev when v(m)=0.7 rise=3
+let tper = tlast - tprev
+set tsv = $&tper
+let ts = tper/200
+set tsv = $&ts
+let tg1 = tlast + 400*tper
+set tgv1 = $&tg1
+destroy all
+delete all
+* ---- run 1: held output
+stop when v(m) > 0.7
+tran $tsv $tgv1
+let tr = vector(141)
+let tr[0] = time[length(time)-1]
+let nr = 1
+while nr < 141
+  delete all
+  stop when v(m) < 0.3
+  resume
+  delete all
+  stop when v(m) > 0.7
+  resume
+  let tr[nr] = time[length(time)-1]
+  let nr = nr + 1
+end
+let t0 = tr[60]
+let t1 = tr[100]
+let t2 = tr[140]
+let f_ck_khz = 40/(t2 - t1)/1e3
+meas tran io avg i(Vhold) from=$&t1 to=$&t2
+meas tran iop avg i(Vhold) from=$&t0 to=$&t1
+let pinst = v(VIN)*i(Vteg)
+meas tran pav avg pinst from=$&t1 to=$&t2
+meas tran vsto_held avg v(VSTO) from=$&t1 to=$&t2
+let iout_na = io*1e9
+let iout_prev_na = iop*1e9
+let pin_uw = -pav*1e6
+echo "results of run 1 (pump + ring, VSTO held)"
+print f_ck_khz iout_na iout_prev_na pin_uw vsto_held
+* ---- run 1b: held at 1.26 V (D2 trip at the 1.2 V strap; tt 0.3 V row of the brief)
+destroy all
+delete all
+alter @vhold[pwl] = [ 0 0 20u 1.26 ]
+stop when v(m) > 0.7
+tran $tsv $tgv1
+let tr = vector(141)
+let tr[0] = time[length(time)-1]
+let nr = 1
+while nr < 141
+  delete all
+  stop when v(m) < 0.3
+  resume
+  delete all
+  stop when v(m) > 0.7
+  resume
+  let tr[nr] = time[length(time)-1]
+  let nr = nr + 1
+end
+let t0 = tr[60]
+let t1 = tr[100]
+let t2 = tr[140]
+meas tran io avg i(Vhold) from=$&t1 to=$&t2
+meas tran iop avg i(Vhold) from=$&t0 to=$&t1
+let pinst = v(VIN)*i(Vteg)
+meas tran pav avg pinst from=$&t1 to=$&t2
+meas tran vsto_held avg v(VSTO) from=$&t1 to=$&t2
+let iout_126_na = io*1e9
+let iout_126_prev_na = iop*1e9
+let pin_126_uw = -pav*1e6
+echo "results of run 1b (VSTO held at 1.26 V)"
+print iout_126_na iout_126_prev_na pin_126_uw vsto_held
+* ---- run 2: from 0 V into 50 pF
+destroy all
+delete all
+alter rm = 1e12
+stop when v(up) > 0.3
+tran $tsv $tgv1
+let tnow = time[length(time)-1]
+let t_up_us = tnow*1e6
+set tuv = $&tnow
+delete all
+stop when v(VSTO) > 1.3
+resume
+let tnow = time[length(time)-1]
+let t_13_us = tnow*1e6
+meas tran vfa max v(x2.a5)
+meas tran vfb max v(x2.b5)
+let vfly_max_v = vecmax(vfa) 
+if vfb > vfa
+  let vfly_max_v = vfb
+end
+echo "results of run 2 (pump + ring, 50 pF from 0 V)"
+print t_up_us t_13_us vfly_max_v
+.endc
+.end

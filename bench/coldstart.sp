@@ -1,0 +1,89 @@
+* narkick cold start: every node at 0 V, no kick, 1.2 V strap, 50 pF storage (rows coldstart_typ, coldstart_corners)
+*
+* Order of the run: D1's trip from a .dc sweep of the core with VIN = 0 (VSTO forced from below), then a
+* transient from every node at 0 V (uic, no .ic: the ring must start itself, DR14) that ends 1 us after the
+* load switch closes, or after 30000 ring periods, or at 2.5 ms (DR13).
+* A switch is closed at the armed rising crossing of its output through 0.9 V(VSTO), armed once VSTO passes
+* VIN + 0.3 V while both outputs are at most 0.1 V(VSTO) (DR1). t_ready_us is printed only if both open
+* ratios stayed at most 0.1 from VIN + 0.3 V to D1 - 20 mV, the pass switch closed first, and it is still
+* closed over the 1 us after the load closed (DR2, DR3).
+.include spice/narkick.spice
+.include bench/ip.inc
+.param strap=1
+Vteg teg 0 PWL(0 0 10u {vdd})
+Vforce vf 0 dc 0
+Vfctl fctl 0 dc 1
+* the run's event: storage over 0.5 V and the load switch closed
+Bdone done 0 V = (v(vsto) > 0.5) && (v(vload) > 0.9 * v(vsto)) ? 1 : 0
+.save v(vsto) v(vin) v(vctl) v(vload) v(xdut.vpsc) v(xdut.det1) v(xdut.det2) v(cnt) v(done)
+.save v(larm) v(l09) v(lhalf) v(rctl) v(rld) v(dpsc) v(vhi) v(vlo)
+* the widest span across a device: the pass and load switches and their level shifters reach from VPSC
+* (or VSTO) down to VSS, VCTL and VLOAD; every other device of the IP sits within one clock swing (VIN)
+* of its own stage (pump and psc flying nodes) or between VSS and VSTO
+Bvhi vhi 0 V = max(v(xdut.vpsc), v(vsto))
+Bvlo vlo 0 V = min(0, min(v(vctl), v(vload)))
+.control
+set num_threads=1
+* D1's rising trip from the core's copy, swept up from 0.2 V (unique state there)
+dc vref 0.2 1.5 1m
+meas dc d1_v find v(vref) when v(dref1)=v(lhref) rise=1
+let lw2 = d1_v - 0.02
+* carried into the transient's plot as shell variables
+set d1s = $&d1_v
+set lw2s = $&lw2
+* cold start: force open, every node at 0 V
+alter vfctl dc=0
+stop when v(done) > 0.5
+stop when v(cnt) > 30000
+tran 20n 2.5m 0 50n uic
+let n = length(time)
+let tstop1 = time[n-1]
+let fin = v(done)[n-1]
+if fin > 0.5
+  let t_more = tstop1 + 1u
+  delete all
+  stop when time > $&t_more
+  resume
+end
+let n = length(time)
+let t_end = time[n-1]
+let cnt_end = v(cnt)[n-1]
+echo "periods = $&cnt_end"
+meas tran vsto_max_v max v(vsto)
+meas tran vpsc_max_v max v(xdut.vpsc)
+meas tran vhi max v(vhi)
+meas tran vlo min v(vlo)
+let vdev_max_v = vhi - vlo
+echo "vdev_max_v = $&vdev_max_v"
+echo "d1_v = $d1s"
+if fin > 0.5
+  meas tran t_arm when v(vsto)=v(larm) rise=1
+  meas tran rctl_arm find v(rctl) at=t_arm
+  meas tran rld_arm find v(rld) at=t_arm
+  meas tran t_w2 when v(vsto)=$lw2s rise=1
+  meas tran vctl_open_max max v(rctl) from=$&t_arm to=$&t_w2
+  meas tran vload_open_max max v(rld) from=$&t_arm to=$&t_w2
+  meas tran vpsc_min min v(dpsc) from=$&t_arm to=$&t_w2
+  let vpsc_min_mv = vpsc_min * 1000
+  echo "vpsc_min_mv = $&vpsc_min_mv"
+  meas tran t_pass when v(vctl)=v(l09) rise=1 td=$&t_arm
+  meas tran t_load when v(vload)=v(l09) rise=1 td=$&t_arm
+  let t_after = t_load + 1u
+  meas tran rctl_after min v(rctl) from=$&t_load to=$&t_after
+  let t_pass_us = t_pass * 1e6
+  let lead_us = (t_load - t_pass) * 1e6
+  echo "t_pass_us = $&t_pass_us"
+  echo "lead_us = $&lead_us"
+* (ngspice's let reads < and > as redirection: le, lt, ge and and are its comparison words)
+  let ok = (rctl_arm le 0.1) and (rld_arm le 0.1) and (vctl_open_max le 0.1) and (vload_open_max le 0.1) and (t_pass lt t_load) and (rctl_after ge 0.9)
+  if ok > 0.5
+    let t_ready_us = t_load * 1e6
+    echo "t_ready_us = $&t_ready_us"
+  else
+    echo "t_ready_us withheld: open ratios over 0.1, the load before the pass switch, or the pass switch reopened"
+  end
+else
+  echo "t_ready_us withheld: the load switch did not close (run ended at $&t_end s after $&cnt_end ring periods)"
+end
+.endc
+.end

@@ -1,0 +1,125 @@
+* narkick drain from storage below D1: ring, psc, core and sw without the pump, strap {strap} (row drain)
+*
+* D1's trip comes from a .dc sweep of the core with VIN = 0. A short first transient measures the ring's
+* period. The second starts from every node at 0 V and takes VSTO from below to D1 - 100 mV, then
+* D1 - 60 mV, then D1 - 20 mV, each held for 60 ring periods but at least 1 us. i_na is the largest of
+* the three mean currents drawn from the storage source over the last 20 whole clock periods of each hold:
+* detectors, range select, psc, the switches' leakage into the boost (30 MOhm) and load (1 MOhm) loads, and
+* the drivers. Withheld unless DET1 and DET2 stayed low and the ring ran (DR8). No wire loads: the
+* leaves are placed here without the top level.
+.param strap=0
+.param th=10u h1=0.8 h2=0.84 h3=0.88 tr=2u
+.csparam vddc={vdd}
+Vteg teg 0 PWL(0 0 10u {vdd})
+Rteg teg vin 10
+Vhold vsto 0 dc 0 PWL(0 0 {tr} {h1} {tr+th} {h1} {tr+th+0.2u} {h2} {tr+2*th+0.2u} {h2} {tr+2*th+0.4u} {h3} {tr+3*th+0.4u} {h3})
+xring vin 0 halt ck ckb ring
+xpsc  vsto 0 ck ckb vpsc psc
+xcore vsto 0 strap det1 det2 core
+xsw   vsto 0 vpsc det1 det2 vctl vload halt sw
+Rb vctl 0 30Meg
+Cb vctl 0 1p
+Rl vload 0 1Meg
+Cl vload 0 1p
+Rsth strap vsto {1k + (1 - strap) * 1T}
+Rstl strap 0 {1k + strap * 1T}
+* a copy of the core on a source of its own for the .dc sweep of D1's trip (see bench/ip.inc); 0 V in the transients
+xcref vref 0 sref dref1 dref2 core
+Vref vref 0 dc 0
+Rsrh sref vref {1k + (1 - strap) * 1T}
+Rsrl sref 0 {1k + strap * 1T}
+Bhref lhref 0 V = 0.5 * v(vref)
+Bhin  lhin 0 V = 0.5 * v(vin)
+Bdpsc dpsc 0 V = v(vpsc) - v(vsto)
+Bcnt 0 cnt I = abs(ddt(v(ck))) / (2 * max(v(vin), 0.1))
+Ccnt cnt 0 1
+* a DC path for the count node (1e12 s time constant); without it a .dc before the transient left it stuck at 0
+Rcnt cnt 0 1e12
+.save v(vsto) v(vin) v(ck) v(det1) v(det2) v(cnt) v(lhin) v(dpsc) i(vhold) v(vref) v(dref1) v(lhref)
+.control
+set num_threads=1
+* D1's rising trip from the core's copy, swept up from 0.2 V (unique state there)
+dc vref 0.2 1.5 1m
+meas dc d1_v find v(vref) when v(dref1)=v(lhref) rise=1
+let h1 = d1_v - 0.1
+let h2 = d1_v - 0.06
+let h3 = d1_v - 0.02
+* scalars that cross from one analysis's plot to the next go as shell variables
+set d1s = $&d1_v
+set h1s = $&h1
+set h2s = $&h2
+set h3s = $&h3
+* the ring's period, storage held at D1 - 100 mV
+alterparam h1 = $h1s
+alterparam h2 = $h1s
+alterparam h3 = $h1s
+reset
+stop when v(cnt) > 40
+tran 10n 500u 0 50n uic
+meas tran t_on when v(cnt)=10 rise=1
+meas tran tp1 when v(ck)=v(lhin) rise=1 td=$&t_on
+meas tran tp2 when v(ck)=v(lhin) rise=11 td=$&t_on
+let tper = (tp2 - tp1) / 10
+let th = 60 * tper
+if th < 1u
+  let th = 1u
+end
+let tr = t_on + 2u
+let tend = tr + 3 * th + 0.4u
+set tpers = $&tper
+set ths = $&th
+set trs = $&tr
+set tends = $&tend
+* the three holds, from below
+alterparam th = $ths
+alterparam tr = $trs
+alterparam h2 = $h2s
+alterparam h3 = $h3s
+reset
+delete all
+tran 10n $tends 0 50n uic
+let tper = $tpers
+let th = $ths
+let tr = $trs
+let imax = -1
+let dmin = 10
+let det1max = 0
+let det2max = 0
+foreach k 1 2 3
+  let tk = tr + $k * th + ($k - 1) * 0.2u
+  let ta = tk - 22 * tper
+  meas tran c1 when v(ck)=v(lhin) rise=1 td=$&ta
+  meas tran c2 when v(ck)=v(lhin) rise=21 td=$&ta
+  meas tran ik avg i(vhold) from=$&c1 to=$&c2
+  meas tran dk min v(dpsc) from=$&c1 to=$&c2
+  meas tran d1k max v(det1) from=$&c1 to=$&c2
+  meas tran d2k max v(det2) from=$&c1 to=$&c2
+  let ina = -ik * 1e9
+  echo "i_na_hold$k = $&ina"
+  if ina > imax
+    let imax = ina
+  end
+  if dk < dmin
+    let dmin = dk
+  end
+  if d1k > det1max
+    let det1max = d1k
+  end
+  if d2k > det2max
+    let det2max = d2k
+  end
+end
+let f_ck_khz = 1 / tper / 1000
+let vpsc_min_mv = dmin * 1000
+echo "f_ck_khz = $&f_ck_khz"
+echo "vpsc_min_mv = $&vpsc_min_mv"
+echo "d1_v = $d1s"
+echo "det1_v = $&det1max"
+echo "det2_v = $&det2max"
+if (det1max lt 0.1) and (det2max lt 0.1)
+  echo "i_na = $&imax"
+else
+  echo "i_na withheld: DET1 or DET2 went high during a hold"
+end
+.endc
+.end

@@ -1,0 +1,80 @@
+* narkick hand-over: pumping from D1 - 0.3 V, TEG at its open-circuit voltage, strap {strap}, 50 pF
+* (rows handover_typ, handover_corners)
+*
+* D1's trip comes first from a .dc sweep of the core with VIN = 0. The transient starts from an operating
+* point with VSTO forced to D1 - 0.3 V (the force opens 1 ns after t = 0) and one ring node kicked (the
+* only bench with a kick, DR14), and ends 1 us after the load switch closes, or after 20000 ring periods,
+* or at 1.5 ms (DR13). Time counts from VSTO's rising crossing of D1 - 0.1 V (DR10). Each switch is armed
+* at that crossing while both outputs are at most 0.1 V(VSTO), and is closed at the next rising crossing
+* of its output through 0.9 V(VSTO) (DR1; the arming level VIN + 0.3 V can lie above D1 at 0.6 V with the
+* 0.9 V strap). t_load_us is printed only if the pass switch closed first, closed once, and is still
+* closed over the 1 us after the load closed (DR2, DR3).
+.include spice/narkick.spice
+.include bench/ip.inc
+.param strap=0
+.csparam vddc={vdd}
+Vteg teg 0 dc {vdd}
+Vforce vf 0 dc 0
+Vfctl fctl 0 dc 1 PWL(0 1 1n 1 2n 0)
+Bdone done 0 V = (v(vsto) > 0.5) && (v(vload) > 0.9 * v(vsto)) ? 1 : 0
+.ic v(xdut.xring.kick)=0
+.save v(vsto) v(vin) v(vctl) v(vload) v(xdut.vpsc) v(cnt) v(done) v(l09) v(lhalf) v(rctl) v(rld)
+.control
+set num_threads=1
+* D1's rising trip from the core's copy, swept up from 0.2 V (unique state there), TEG at 0 V
+alter vteg dc=0
+dc vref 0.2 1.5 1m
+meas dc d1_v find v(vref) when v(dref1)=v(lhref) rise=1
+let vstart = d1_v - 0.3
+let varm = d1_v - 0.1
+* carried into the transient's plot as shell variables
+set d1s = $&d1_v
+set varms = $&varm
+alter vteg dc=$&vddc
+alter vforce dc=$&vstart
+stop when v(done) > 0.5
+stop when v(cnt) > 20000
+tran 20n 1.5m 0 50n
+let n = length(time)
+let fin = v(done)[n-1]
+if fin > 0.5
+  let t_more = time[n-1] + 1u
+  delete all
+  stop when time > $&t_more
+  resume
+end
+let n = length(time)
+let t_end = time[n-1]
+let cnt_end = v(cnt)[n-1]
+echo "periods = $&cnt_end"
+echo "d1_v = $d1s"
+meas tran vsto_max_v max v(vsto)
+meas tran vpsc_max_v max v(xdut.vpsc)
+if fin > 0.5
+  meas tran t0 when v(vsto)=$varms rise=1
+  meas tran rctl_arm find v(rctl) at=t0
+  meas tran rld_arm find v(rld) at=t0
+  meas tran t_pass when v(vctl)=v(l09) rise=1 td=$&t0
+  meas tran t_load when v(vload)=v(l09) rise=1 td=$&t0
+  let t_after = t_load + 1u
+  meas tran rctl_after min v(rctl) from=$&t_load to=$&t_after
+* pass closures: rising crossings of the pass switch's ratio through 0.9 after arming
+  let closed = (v(rctl) gt 0.9) and (time gt t0)
+  let m = length(closed)
+  let steps = closed[1,m-1] - closed[0,m-2]
+  let pass_closures = mean(steps gt 0.5) * (m - 1)
+  echo "pass_closures = $&pass_closures"
+  let t_pass_us = (t_pass - t0) * 1e6
+  echo "t_pass_us = $&t_pass_us"
+  let ok = (rctl_arm le 0.1) and (rld_arm le 0.1) and (t_pass lt t_load) and (pass_closures lt 1.5) and (rctl_after ge 0.9)
+  if ok > 0.5
+    let t_load_us = (t_load - t0) * 1e6
+    echo "t_load_us = $&t_load_us"
+  else
+    echo "t_load_us withheld: a switch closed before arming, the load before the pass switch, the pass switch closed twice or reopened"
+  end
+else
+  echo "t_load_us withheld: the load switch did not close (run ended at $&t_end s after $&cnt_end ring periods)"
+end
+.endc
+.end

@@ -1,0 +1,41 @@
+* narkick pump and input power: storage held at 1.0 V from below, 1.2 V strap (rows pump_out, input_power)
+*
+* The whole IP runs from the TEG ({vdd} behind 10 ohm, 10 us ramp) while a source forces storage from 0 to
+* 1.0 V in 20 us and holds it there (1.0 V lies below D1 at the 1.2 V strap). After 400 ring periods of
+* settling, over 49 whole clock periods:
+*   iout_na  mean current into the held storage: what the pump delivers less every drain of the IP;
+*   pin_uw   mean of V(VIN) I(VIN) at the IP's VIN pin.
+* Both are withheld unless DET1 and DET2 stayed low and the ring runs (DR8). The run ends after 460 periods
+* or 20 ms (DR13). bench/power.sp is this deck.
+.include spice/narkick.spice
+.include bench/ip.inc
+.param strap=1
+Vteg teg 0 PWL(0 0 10u {vdd})
+Vforce vf 0 PWL(0 0 20u 1.0)
+Vfctl fctl 0 dc 1
+* power drawn from the TEG at the IP's VIN pin
+Bpin pin 0 V = -v(vin) * i(vteg)
+.save v(vsto) v(vin) v(xdut.ck) v(xdut.det1) v(xdut.det2) v(cnt) v(lhin) v(pin) i(vforce)
+.control
+set num_threads=1
+stop when v(cnt) > 460
+tran 20n 20m 0 50n uic
+meas tran t_set when v(cnt)=400 rise=1
+meas tran tck1 when v(xdut.ck)=v(lhin) rise=1 td=$&t_set
+meas tran tck2 when v(xdut.ck)=v(lhin) rise=50 td=$&t_set
+let f_ck_khz = 49 / (tck2 - tck1) / 1000
+meas tran iout avg i(vforce) from=$&tck1 to=$&tck2
+meas tran pin avg v(pin) from=$&tck1 to=$&tck2
+meas tran det1_v max v(xdut.det1) from=$&t_set to=$&tck2
+meas tran det2_v max v(xdut.det2) from=$&t_set to=$&tck2
+echo "f_ck_khz = $&f_ck_khz"
+if (det1_v lt 0.1) and (det2_v lt 0.1) and (f_ck_khz gt 1)
+  let iout_na = iout * 1e9
+  let pin_uw = pin * 1e6
+  echo "iout_na = $&iout_na"
+  echo "pin_uw = $&pin_uw"
+else
+  echo "iout_na and pin_uw withheld: a detector is high or the ring does not run"
+end
+.endc
+.end

@@ -1,0 +1,28 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -60 60 -60 {}
+L 4 60 -60 60 40 {}
+L 4 60 40 -60 40 {}
+L 4 -60 40 -60 -60 {}
+L 4 -80 -40 -60 -40 {}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=VSTO dir=inout}
+T {VSTO} -55 -45 0 0 0.15 0.15 {}
+L 4 -80 -20 -60 -20 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=VSS dir=inout}
+T {VSS} -55 -25 0 0 0.15 0.15 {}
+L 4 -80 0 -60 0 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=X dir=in}
+T {X} -55 -5 0 0 0.15 0.15 {}
+L 4 -80 20 -60 20 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=DET dir=out}
+T {DET} -55 15 0 0 0.15 0.15 {}
+T {@symname} -50 -80 0 0 0.2 0.2 {}
+T {@name} -50 45 0 0 0.2 0.2 {}
+T {off-current detector, D2: MS 15 um, 1.33 x weaker than D1's, trips about 60 mV higher} -50 65 0 0 0.12 0.12 {}
