@@ -69,15 +69,26 @@ alterparam vr0 = $v0s
 alterparam slew = 50k
 reset
 tran 1n 12u 0 5n
-meas tran vlag find v(vsto) when v(det1)=v(lhalf) rise=1
-let d1_lag_mv = (vlag - $d1r_1) * 1000
-echo "d1_lag_mv = $&d1_lag_mv"
+* a detector that has not risen by 0.5 V past its start gets no lag figure, and the run keeps its trips
+meas tran up1max max v(up1)
+if up1max > 0.5
+  meas tran vlag find v(vsto) when v(det1)=v(lhalf) rise=1
+  let d1_lag_mv = (vlag - $d1r_1) * 1000
+  echo "d1_lag_mv = $&d1_lag_mv"
+else
+  echo "d1_lag_mv withheld: DET1 did not rise within 0.4 V above D1's static trip at 50 mV/us"
+end
 * trip at the 10 nF rate: 100 mV of ramp to D1 at 0.03 mV/us take 3.3 ms; the run ends once DET1 is high
 alterparam slew = 30
 reset
 stop when v(up1) > 0.5
 tran 1u 17m 0 2u
-meas tran vslow find v(vsto) when v(det1)=v(lhalf) rise=1
-echo "d1_12_slow_v = $&vslow"
+meas tran up1max max v(up1)
+if up1max > 0.5
+  meas tran vslow find v(vsto) when v(det1)=v(lhalf) rise=1
+  echo "d1_12_slow_v = $&vslow"
+else
+  echo "d1_12_slow_v withheld: DET1 did not rise within 0.4 V above D1's static trip at 0.03 mV/us"
+end
 .endc
 .end

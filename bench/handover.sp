@@ -17,7 +17,8 @@ Vteg teg 0 dc {vdd}
 Vforce vf 0 dc 0
 Vfctl fctl 0 dc 1 PWL(0 1 1n 1 2n 0)
 Bdone done 0 V = (v(vsto) > 0.5) && (v(vload) > 0.9 * v(vsto)) ? 1 : 0
-.ic v(xdut.xring.kick)=0
+* the kick: ring node n0 starts at 0 V (the operating point leaves the ring at its metastable point)
+.ic v(xdut.xring.n0)=0
 .save v(vsto) v(vin) v(vctl) v(vload) v(xdut.vpsc) v(cnt) v(done) v(l09) v(lhalf) v(rctl) v(rld)
 .control
 set num_threads=1

@@ -25,9 +25,11 @@ xpsc   VSTO VSS CK CKB VPSC       psc
 xcore  VSTO VSS STRAP DET1 DET2   core
 xsw    VSTO VSS VPSC DET1 DET2 VCTL VLOAD HALT sw
 
-* clock phases from the ring's buffers along the pump's 5-6 stages: 250 um of met2 each
-cwck   CK    VSS 25f
-cwckb  CKB   VSS 25f
+* clock phases from the ring's buffers along the pump's 5 stages: 250 um of met2 each (25 fF), plus the
+* flying caps' met3 bottom plates to substrate, which the MIM model leaves out: 20000 um2 a phase at about
+* 0.06 fF/um2 (1.2 pF), and the psc's 100 um2 a phase (6 fF)
+cwck   CK    VSS 1.23p
+cwckb  CKB   VSS 1.23p
 * VSTO rail: pump output to core, sw and pad, 300 um of 2 um met3
 cwsto  VSTO  VSS 45f
 * VPSC from psc to the pass gate driver in sw: 60 um of met2

@@ -8,7 +8,8 @@ narkick pump block bench: ring + pump, output current into a held VSTO, input po
 *   60..100 shows whether the output had settled. Run 1b repeats it at 1.26 V (iout_126_na, pin_126_uw).
 * Run 2: hold source removed (1 Tohm), every node from 0 V, VSTO on 50 pF: t_up_us when
 *   V(VSTO) >= V(VIN) + 0.3 V, t_13_us when V(VSTO) reaches 1.3 V, vfly_max_v the highest flying node.
-* Every transient ends on counted CK edges or on its event (stop when); stop times are guards only.
+* Every transient ends on counted CK edges or on its event (stop when); stop times are guards only
+* (run 1: 400 periods, run 2: 3000 periods of the clock found by the probe).
 .include corner.spice
 .include cells.spice
 Vteg teg 0 PWL(0 0 10u {vdd})
@@ -21,8 +22,9 @@ Cpa CK 0 1.3p
 Cpb CKB 0 1.3p
 Vhold vh 0 PWL(0 0 20u 1.0)
 Rm VSTO vh 100
-* measurement helpers (bench only): CK as a fraction of VIN; VSTO above VIN; time
-Bm m 0 V = v(CK)/max(v(VIN), 1m)
+* measurement helpers (bench only): CK as a fraction of VIN (held at 0.5 until VIN is within 10 % of
+* vdd, so the ramp makes no false edges); VSTO above VIN; time
+Bm m 0 V = v(VIN) > 0.9*vdd ? v(CK)/v(VIN) : 0.5
 Bup up 0 V = v(VSTO) - v(VIN)
 Btm tm 0 V = time
 .save v(CK) v(VIN) i(Vteg) i(Vhold) v(VSTO) v(m) v(up) v(x2.a5) v(x2.b5)
@@ -48,6 +50,10 @@ while nr < 3
   let nr = nr + 1
 end
 let tlast = time[length(time)-1]
+if tlast > 0.99*tguard
+  echo "FAIL: CK stopped crossing 0.3 and 0.7 VIN before its 4th rise"
+  quit
+end
 meas tran tprev when v(m)=0.7 rise=3
 let tper = tlast - tprev
 set tsv = $&tper
@@ -55,6 +61,8 @@ let ts = tper/200
 set tsv = $&ts
 let tg1 = tlast + 400*tper
 set tgv1 = $&tg1
+let tg2 = tlast + 3000*tper
+set tgv2 = $&tg2
 destroy all
 delete all
 * ---- run 1: held output
@@ -124,22 +132,37 @@ destroy all
 delete all
 alter rm = 1e12
 stop when v(up) > 0.3
-tran $tsv $tgv1
+tran $tsv $tgv2
 let tnow = time[length(time)-1]
-let t_up_us = tnow*1e6
-set tuv = $&tnow
-delete all
-stop when v(VSTO) > 1.3
-resume
-let tnow = time[length(time)-1]
-let t_13_us = tnow*1e6
+let upnow = v(up)[length(time)-1]
+if upnow > 0.3
+  let t_up_us = tnow*1e6
+  print t_up_us
+  delete all
+  stop when v(VSTO) > 1.3
+  resume
+  let tnow = time[length(time)-1]
+  let vnow = v(VSTO)[length(time)-1]
+  if vnow > 1.3
+    let t_13_us = tnow*1e6
+    print t_13_us
+  else
+    echo "t_13_us withheld: VSTO did not reach 1.3 V before the guard time"
+    let vsto_end_v = vnow
+    print vsto_end_v
+  end
+else
+  echo "t_up_us withheld: VSTO did not reach VIN + 0.3 V before the guard time"
+  let vsto_end_v = v(VSTO)[length(time)-1]
+  print vsto_end_v
+end
 meas tran vfa max v(x2.a5)
 meas tran vfb max v(x2.b5)
-let vfly_max_v = vecmax(vfa) 
+let vfly_max_v = vfa
 if vfb > vfa
   let vfly_max_v = vfb
 end
-echo "results of run 2 (pump + ring, 50 pF from 0 V)"
-print t_up_us t_13_us vfly_max_v
+print vfly_max_v
+echo "end of run 2 (pump + ring, 50 pF from 0 V)"
 .endc
 .end

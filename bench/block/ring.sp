@@ -20,8 +20,9 @@ X2 VIN 0 CK CKB VSTO pump
 Csto VSTO 0 50p
 Cpa CK 0 1.3p
 Cpb CKB 0 1.3p
-* measurement helpers (bench only, no load on the circuit): CK as a fraction of VIN, and time
-Bm m 0 V = v(CK)/max(v(VIN), 1m)
+* measurement helpers (bench only, no load on the circuit): CK as a fraction of VIN (held at 0.5 until
+* VIN is within 10 % of vdd, so the ramp makes no false edges), and time
+Bm m 0 V = v(VIN) > 0.9*vdd ? v(CK)/v(VIN) : 0.5
 Btm tm 0 V = time
 .save v(CK) v(VIN) i(Vteg) v(m) v(tm)
 .control
@@ -46,6 +47,10 @@ while nr < 3
   let nr = nr + 1
 end
 let tlast = time[length(time)-1]
+if tlast > 0.99*tguard
+  echo "FAIL: CK stopped crossing 0.3 and 0.7 VIN before its 4th rise"
+  quit
+end
 meas tran tprev when v(m)=0.7 rise=3
 let tper = tlast - tprev
 let ts = tper/200
