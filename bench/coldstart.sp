@@ -2,7 +2,7 @@
 *
 * Order of the run: D1's trip from a .dc sweep of the core with VIN = 0 (VSTO forced from below), then a
 * transient from every node at 0 V (uic, no .ic: the ring must start itself, DR14) that ends 1 us after the
-* load switch closes, or after 30000 ring periods, or at 2.5 ms (DR13).
+* load switch closes, or after 5000 ring periods, or at 2.5 ms (DR13).
 * A switch is closed at the armed rising crossing of its output through 0.9 V(VSTO), armed once VSTO passes
 * VIN + 0.3 V while both outputs are at most 0.1 V(VSTO) (DR1). t_ready_us is printed only if both open
 * ratios stayed at most 0.1 from VIN + 0.3 V to D1 - 20 mV, the pass switch closed first, and it is still
@@ -34,7 +34,7 @@ set lw2s = $&lw2
 * cold start: force open, every node at 0 V
 alter vfctl dc=0
 stop when v(done) > 0.5
-stop when v(cnt) > 30000
+stop when v(cnt) > 5000
 tran 20n 2.5m 0 50n uic
 let n = length(time)
 let tstop1 = time[n-1]

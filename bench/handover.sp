@@ -3,7 +3,7 @@
 *
 * D1's trip comes first from a .dc sweep of the core with VIN = 0. The transient starts from an operating
 * point with VSTO forced to D1 - 0.3 V (the force opens 1 ns after t = 0) and one ring node kicked (the
-* only bench with a kick, DR14), and ends 1 us after the load switch closes, or after 20000 ring periods,
+* only bench with a kick, DR14), and ends 1 us after the load switch closes, or after 3000 ring periods,
 * or at 1.5 ms (DR13). Time counts from VSTO's rising crossing of D1 - 0.1 V (DR10). Each switch is armed
 * at that crossing while both outputs are at most 0.1 V(VSTO), and is closed at the next rising crossing
 * of its output through 0.9 V(VSTO) (DR1; the arming level VIN + 0.3 V can lie above D1 at 0.6 V with the
@@ -34,7 +34,7 @@ set varms = $&varm
 alter vteg dc=$&vddc
 alter vforce dc=$&vstart
 stop when v(done) > 0.5
-stop when v(cnt) > 20000
+stop when v(cnt) > 3000
 tran 20n 1.5m 0 50n
 let n = length(time)
 let fin = v(done)[n-1]

@@ -1,7 +1,7 @@
 * narkick start-up: every node at 0 V, no kick, 1.2 V strap, 50 pF (rows startup_typ, startup_corners, startup_250mv)
 *
 * t_up_us is the first time V(VSTO) >= V(VIN) + 0.3 V, which needs the ring running and the pump pumping.
-* The transient starts from every node at 0 V (uic, no .ic: DR14) and ends on that event, after 20000 ring
+* The transient starts from every node at 0 V (uic, no .ic: DR14) and ends on that event, after 3000 ring
 * periods, or at 1.5 ms (DR13). f_ck_khz is the clock over five whole periods in the last fifth of the run.
 .include spice/narkick.spice
 .include bench/ip.inc
@@ -14,7 +14,7 @@ Bup up 0 V = v(vsto) >= v(vin) + 0.3 ? 1 : 0
 .control
 set num_threads=1
 stop when v(up) > 0.5
-stop when v(cnt) > 20000
+stop when v(cnt) > 3000
 tran 20n 1.5m 0 50n uic
 let n = length(time)
 let t_end = time[n-1]
