@@ -1,6 +1,6 @@
 * narkick cold start: every node at 0 V, no kick, 1.2 V strap, 50 pF storage (rows coldstart_typ, coldstart_corners)
 *
-* Order of the run: D1's trip from a .dc sweep of the core with VIN = 0 (VSTO forced from below), then a
+* Order of the run: D1's trip from a ramp of a copy of the core (bench/ip.inc) with the TEG at 0 V, then a
 * transient from every node at 0 V (uic, no .ic: the ring must start itself, DR14) that ends 1 us after the
 * load switch closes, or after 5000 ring periods, or at 2.5 ms (DR13).
 * A switch is closed at the armed rising crossing of its output through 0.9 V(VSTO), armed once VSTO passes
@@ -9,8 +9,8 @@
 * closed over the 1 us after the load closed (DR2, DR3).
 .include spice/narkick.spice
 .include bench/ip.inc
-.param strap=1
-Vteg teg 0 PWL(0 0 10u {vdd})
+.param strap=1 tegon=0
+Vteg teg 0 PWL(0 0 10u {vdd * tegon})
 Vforce vf 0 dc 0
 Vfctl fctl 0 dc 1
 * the run's event: storage over 0.5 V and the load switch closed
@@ -24,15 +24,19 @@ Bvhi vhi 0 V = max(v(xdut.vpsc), v(vsto))
 Bvlo vlo 0 V = min(0, min(v(vctl), v(vload)))
 .control
 set num_threads=1
-* D1's rising trip from the core's copy, swept up from 0.2 V (unique state there)
-dc vref 0.2 1.5 1m
-meas dc d1_v find v(vref) when v(dref1)=v(lhref) rise=1
+* D1's rising trip from the core's copy: its ramp from 0.6 V, the TEG at 0 V, until DET1 is high
+stop when v(up1r) > 0.5
+tran 2u 30m 0 10u
+meas tran d1_v find v(vref) when v(dref1)=v(lhref) rise=1
 let lw2 = d1_v - 0.02
 * carried into the transient's plot as shell variables
 set d1s = $&d1_v
 set lw2s = $&lw2
-* cold start: force open, every node at 0 V
+* cold start: TEG on, force open, every node at 0 V
+alterparam tegon = 1
+reset
 alter vfctl dc=0
+delete all
 stop when v(done) > 0.5
 stop when v(cnt) > 5000
 tran 20n 2.5m 0 50n uic

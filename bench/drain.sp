@@ -1,16 +1,16 @@
 * narkick drain from storage below D1: ring, psc, core and sw without the pump, strap {strap} (row drain)
 *
-* D1's trip comes from a .dc sweep of the core with VIN = 0. A short first transient measures the ring's
+* D1's trip comes from a ramp of a copy of the core at the 10 nF rate with the TEG at 0 V. A short transient measures the ring's
 * period. The second starts from every node at 0 V and takes VSTO from below to D1 - 100 mV, then
-* D1 - 60 mV, then D1 - 20 mV, each held for 60 ring periods but at least 1 us. i_na is the largest of
+* D1 - 60 mV, then D1 - 20 mV, each held for 60 ring periods but at least 40 us (VPSC settles through psc's
+* 1.5 MOhm in some 30 us at the fast corner; a 5 us hold read 46 nA of settling as drain at ff, 70 C). i_na is the largest of
 * the three mean currents drawn from the storage source over the last 20 whole clock periods of each hold:
 * detectors, range select, psc, the switches' leakage into the boost (30 MOhm) and load (1 MOhm) loads, and
 * the drivers. Withheld unless DET1 and DET2 stayed low and the ring ran (DR8). No wire loads: the
 * leaves are placed here without the top level.
-.param strap=0
+.param strap=0 tegon=0
 .param th=10u h1=0.8 h2=0.84 h3=0.88 tr=2u
-.csparam vddc={vdd}
-Vteg teg 0 PWL(0 0 10u {vdd})
+Vteg teg 0 PWL(0 0 10u {vdd * tegon})
 Rteg teg vin 10
 Vhold vsto 0 dc 0 PWL(0 0 {tr} {h1} {tr+th} {h1} {tr+th+0.2u} {h2} {tr+2*th+0.2u} {h2} {tr+2*th+0.4u} {h3} {tr+3*th+0.4u} {h3})
 xring vin 0 halt ck ckb ring
@@ -23,24 +23,28 @@ Rl vload 0 1Meg
 Cl vload 0 1p
 Rsth strap vsto {1k + (1 - strap) * 1T}
 Rstl strap 0 {1k + strap * 1T}
-* a copy of the core on a source of its own for the .dc sweep of D1's trip (see bench/ip.inc); 0 V in the transients
+* a copy of the core on a source of its own for D1's trip: a ramp at 0.03 mV/us from 0.6 V with the TEG at 0 V
+* (see bench/ip.inc)
 xcref vref 0 sref dref1 dref2 core
-Vref vref 0 dc 0
+Vref vref 0 PWL(0 0.6 1u 0.6 30m 1.45)
+Bup1r up1r 0 V = v(dref1) > 0.9 * v(vref) ? 1 : 0
 Rsrh sref vref {1k + (1 - strap) * 1T}
 Rsrl sref 0 {1k + strap * 1T}
 Bhref lhref 0 V = 0.5 * v(vref)
 Bhin  lhin 0 V = 0.5 * v(vin)
 Bdpsc dpsc 0 V = v(vpsc) - v(vsto)
-Bcnt 0 cnt I = abs(ddt(v(ck))) / (2 * max(v(vin), 0.1))
+Bck ckq 0 V = 0.5 * (1 + tanh((v(ck) - 0.5 * v(vin)) / 0.01))
+Bcnt 0 cnt I = abs(ddt(v(ckq))) / 2
 Ccnt cnt 0 1
-* a DC path for the count node (1e12 s time constant); without it a .dc before the transient left it stuck at 0
+* a DC path for the count node (1e12 s time constant); without it the count stayed at 0 after an earlier analysis
 Rcnt cnt 0 1e12
-.save v(vsto) v(vin) v(ck) v(det1) v(det2) v(cnt) v(lhin) v(dpsc) i(vhold) v(vref) v(dref1) v(lhref)
+.save v(vsto) v(vin) v(ck) v(det1) v(det2) v(cnt) v(lhin) v(dpsc) i(vhold) v(vref) v(dref1) v(lhref) v(up1r) v(ckq)
 .control
 set num_threads=1
-* D1's rising trip from the core's copy, swept up from 0.2 V (unique state there)
-dc vref 0.2 1.5 1m
-meas dc d1_v find v(vref) when v(dref1)=v(lhref) rise=1
+* D1's rising trip from the core's copy: its ramp, the TEG at 0 V, until DET1 is high
+stop when v(up1r) > 0.5
+tran 2u 30m 0 10u
+meas tran d1_v find v(vref) when v(dref1)=v(lhref) rise=1
 let h1 = d1_v - 0.1
 let h2 = d1_v - 0.06
 let h3 = d1_v - 0.02
@@ -50,10 +54,12 @@ set h1s = $&h1
 set h2s = $&h2
 set h3s = $&h3
 * the ring's period, storage held at D1 - 100 mV
+alterparam tegon = 1
 alterparam h1 = $h1s
 alterparam h2 = $h1s
 alterparam h3 = $h1s
 reset
+delete all
 stop when v(cnt) > 40
 tran 10n 500u 0 50n uic
 meas tran t_on when v(cnt)=10 rise=1
@@ -61,8 +67,8 @@ meas tran tp1 when v(ck)=v(lhin) rise=1 td=$&t_on
 meas tran tp2 when v(ck)=v(lhin) rise=11 td=$&t_on
 let tper = (tp2 - tp1) / 10
 let th = 60 * tper
-if th < 1u
-  let th = 1u
+if th < 40u
+  let th = 40u
 end
 let tr = t_on + 2u
 let tend = tr + 3 * th + 0.4u

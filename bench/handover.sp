@@ -1,7 +1,7 @@
 * narkick hand-over: pumping from D1 - 0.3 V, TEG at its open-circuit voltage, strap {strap}, 50 pF
 * (rows handover_typ, handover_corners)
 *
-* D1's trip comes first from a .dc sweep of the core with VIN = 0. The transient starts from an operating
+* D1's trip comes first from a ramp of a copy of the core (bench/ip.inc) with the TEG at 0 V. The transient starts from an operating
 * point with VSTO forced to D1 - 0.3 V (the force opens 1 ns after t = 0) and one ring node kicked (the
 * only bench with a kick, DR14), and ends 1 us after the load switch closes, or after 3000 ring periods,
 * or at 1.5 ms (DR13). Time counts from VSTO's rising crossing of D1 - 0.1 V (DR10). Each switch is armed
@@ -12,7 +12,6 @@
 .include spice/narkick.spice
 .include bench/ip.inc
 .param strap=0
-.csparam vddc={vdd}
 Vteg teg 0 dc {vdd}
 Vforce vf 0 dc 0
 Vfctl fctl 0 dc 1 PWL(0 1 1n 1 2n 0)
@@ -22,17 +21,22 @@ Bdone done 0 V = (v(vsto) > 0.5) && (v(vload) > 0.9 * v(vsto)) ? 1 : 0
 .save v(vsto) v(vin) v(vctl) v(vload) v(xdut.vpsc) v(cnt) v(done) v(l09) v(lhalf) v(rctl) v(rld)
 .control
 set num_threads=1
-* D1's rising trip from the core's copy, swept up from 0.2 V (unique state there), TEG at 0 V
+* D1's rising trip from the core's copy: its ramp from 0.6 V, the TEG at 0 V, until DET1 is high
 alter vteg dc=0
-dc vref 0.2 1.5 1m
-meas dc d1_v find v(vref) when v(dref1)=v(lhref) rise=1
+stop when v(up1r) > 0.5
+tran 2u 30m 0 10u
+meas tran d1_v find v(vref) when v(dref1)=v(lhref) rise=1
 let vstart = d1_v - 0.3
 let varm = d1_v - 0.1
 * carried into the transient's plot as shell variables
 set d1s = $&d1_v
 set varms = $&varm
-alter vteg dc=$&vddc
-alter vforce dc=$&vstart
+* a fresh circuit for the hand-over (reset: the count node's derivative kept the copy's run otherwise), then
+* the start point: VSTO forced to D1 - 0.3 V, the TEG back at its open-circuit voltage (its netlist value)
+set vstarts = $&vstart
+reset
+alter vforce dc=$vstarts
+delete all
 stop when v(done) > 0.5
 stop when v(cnt) > 3000
 tran 20n 1.5m 0 50n

@@ -13,16 +13,19 @@ Cl vload 0 1p
 * STRAP through 1 kOhm: strap = 1 ties it to VSTO (1.2 V trips), strap = 0 to VSS (0.9 V trips)
 Rsth strap vsto {1k + (1 - strap) * 1T}
 Rstl strap 0 {1k + strap * 1T}
-* a copy of the core on a source of its own, for the .dc sweep of the trips at the start of each deck
-* (the core draws from VSTO alone, so VIN plays no part); its source sits at 0 V in the transient. A
-* sweep of the IP's own storage node with VIN = 0 leaves the unpowered ring and pump without a DC
-* solution at each point (gmin stepping failed at every one of 1300 points).
+* a copy of the core on a source of its own, for D1's trip at the start of each deck (the core draws from
+* VSTO alone, so VIN plays no part): a ramp from 0.6 V (both detectors low, one state) at 0.03 mV/us, the
+* det bench's 10 nF rate, while the TEG stays at 0 V (.param tegon = 0). Its own ramp repeats in the later
+* transients, apart from the IP. Two ways were tried before: a .dc sweep of the IP's own storage node with
+* VIN = 0 left the unpowered ring and pump without a DC solution at each point, and a .dc sweep of this copy
+* landed the bistable detectors in either state (notes/failures.md).
 xcref vref 0 sref dref1 dref2 core
-Vref vref 0 dc 0
+Vref vref 0 PWL(0 0.6 1u 0.6 30m 1.45)
+Bup1r up1r 0 V = v(dref1) > 0.9 * v(vref) ? 1 : 0
 Rsrh sref vref {1k + (1 - strap) * 1T}
 Rsrl sref 0 {1k + strap * 1T}
 Bhref lhref 0 V = 0.5 * v(vref)
-.save v(vref) v(dref1) v(lhref)
+.save v(vref) v(dref1) v(lhref) v(up1r)
 * off-chip force on VSTO for held storage and the hand-over's starting point: closed while V(fctl) = 1,
 * otherwise 1e15 ohm (1 fA at 1 V); it holds no charge of its own
 Sforce vsto vf fctl 0 swforce
@@ -36,10 +39,13 @@ Bhalf lhalf 0 V = 0.5 * v(vsto)
 Bhin  lhin 0 V = 0.5 * v(vin)
 Brctl rctl 0 V = v(vctl) / max(v(vsto), 1m)
 Brld  rld  0 V = v(vload) / max(v(vsto), 1m)
-* ring periods so far: the clock's total swing over 2 V(VIN) (bounds each run by a count of periods, DR13)
-Bcnt 0 cnt I = abs(ddt(v(xdut.ck))) / (2 * max(v(vin), 0.1))
+* ring periods so far (bounds each run by a count of periods, DR13): a smooth comparator of CK against
+* VIN / 2, 0 or 1, whose total swing over 2 is the number of whole clock periods; swings of CK that do not
+* cross VIN / 2 do not count
+Bck ckq 0 V = 0.5 * (1 + tanh((v(xdut.ck) - 0.5 * v(vin)) / 0.01))
+Bcnt 0 cnt I = abs(ddt(v(ckq))) / 2
 Ccnt cnt 0 1
-* a DC path for the count node (1e12 s time constant); without it a .dc before the transient left it stuck at 0
+* a DC path for the count node (1e12 s time constant); without it the count stayed at 0 after an earlier analysis
 Rcnt cnt 0 1e12
 * VPSC's margin over VSTO (DR7)
 Bdpsc dpsc 0 V = v(xdut.vpsc) - v(vsto)

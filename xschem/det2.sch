@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {det2: off-current detector (D2: MS 15 um, 1.33 x weaker than D1's, trips about 60 mV higher). Z falls when the sense device MS, gated by the divider tap X = VSTO/N (rsel),} -400 -500 0 0 0.25 0.25 {}
+T {det2: off-current detector (D2: MS 20 um, 1.375 x weaker than D1's, trips about 60-80 mV higher). Z falls when the sense device MS, gated by the divider tap X = VSTO/N (rsel),} -400 -500 0 0 0.25 0.25 {}
 T {carries more than the top device MT's zero-Vgs off-current; MP2/MK2 turn that into a full-swing edge, MPA..MNB drive DET,} -400 -470 0 0 0.25 0.25 {}
 T {and DET enables MH through MW (regenerative hysteresis). Every node stays within VSS..VSTO (<= 1.45 V): no device sees over 1.8 V.} -400 -440 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 -380 0 0 {name=p1 lab=VSTO}
@@ -29,11 +29,11 @@ C {devices/lab_pin.sym} 20 170 0 0 {name=l9 lab=Z}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l10 lab=VSTO}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l11 lab=C}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l12 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MS W=15 L=0.25 nf=6 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MS W=20 L=0.25 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {sense: nfet_01v8 at Vgs = X against MT's nfet_01v8_lvt off-current, one polarity so corner shifts track; L=0.25 gave the flattest X-trip (about 0.15 V) over corners and 0-70 C; W=15 (6 fingers of 2.5 um) sets the trip (D2: MS 15 um, 1.33 x weaker than D1's, trips about 60 mV higher)} 40 390 0 0 0.2 0.2 {}
+T {sense: nfet_01v8 at Vgs = X against MT's nfet_01v8_lvt off-current, one polarity so corner shifts track; L=0.25 gave the flattest X-trip (about 0.15 V) over corners and 0-70 C; W=20 (8 fingers of 2.5 um) sets the trip (D2: MS 20 um, 1.375 x weaker than D1's, trips about 60-80 mV higher)} 40 390 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l13 lab=C}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l14 lab=X}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l15 lab=VSS}
@@ -47,11 +47,11 @@ C {devices/lab_pin.sym} 420 170 0 0 {name=l17 lab=C}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l18 lab=DET}
 C {devices/lab_pin.sym} 420 230 0 0 {name=l19 lab=H}
 C {devices/lab_pin.sym} 420 200 0 0 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MH W=5 L=0.25 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MH W=7.5 L=0.25 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {hysteresis: 5 um (2 fingers of 2.5 um) adds k = 0.333 of MS while DET is high, so the falling trip sits N n Vt ln(1+k) (about 60-70 mV) lower; same unit as MS} 440 390 0 0 0.2 0.2 {}
+T {hysteresis: 7.5 um (3 fingers of 2.5 um) adds k = 0.375 of MS while DET is high, so the falling trip sits N n Vt ln(1+k) (about 60-70 mV) lower; same unit as MS} 440 390 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420 370 0 0 {name=l21 lab=H}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l22 lab=X}
 C {devices/lab_pin.sym} 420 430 0 0 {name=l23 lab=VSS}

@@ -37,7 +37,13 @@ Pass-On Scheme", ISSCC 2011, paper 12.1: one storage capacitor instead of two).
                                                             +-----------+
 ```
 
-BLOCKS_PLACEHOLDER
+| Block | Circuit (xschem/, reasons for each size beside its devices) |
+|---|---|
+| ring | 9-stage inverter ring on VIN, nfet_01v8_lvt 15 um / pfet_01v8_lvt 1 um at L = 0.35 um: NMOS-heavy, since in this kit the LVT PMOS is the strong and leaky device at 0.3-0.4 V (the plan's "PMOS-heavy" assumed the opposite; notes/failures.md). Two tapered buffer chains (x3 a stage, to 2000 um of NMOS) drive CK and CKB; chain B starts with a phase interpolator so the phases are complementary without non-overlap. HALT (VSTO domain) shunts ring node n0 with one nfet_01v8. |
+| pump | 5 cross-coupled stages fed from VIN, 2 x 8 pF cap_mim_m3_1 flying caps a stage (0.040 mm2 of MIM), 240 um input NMOS in deep n-well with the p-well on the stage input, 60 um output PMOS with the n-well on the stage output. |
+| psc | a cross-coupled doubler stacked on VSTO, 200 fF flying caps driven by CK/CKB (its charge comes from the VIN-side clocks), NMOS in deep n-well on VSTO (DR7), 1.5 MOhm res_xhigh_po in series so that its strength does not follow the clock rate, an nfet_01v8_lvt diode clamp to VSTO (DR5) and 400 fF from VPSC to VSTO. |
+| sw | pass and load switches, pfet_01v8_lvt 6/0.7 um, both held at VPSC (super cut-off) while open; two cross-coupled level shifters into the VPSC domain; the load's level shifter is gated by NOT(pass gate) and DET2, so the load closes only after the pass switch (DR3); HALT = NOT(load gate). Static CMOS on VSTO, so the gates sit at VSTO or VPSC from power-up (DR16). |
+| core | det1, det2 and rsel. rsel: eight pfet_01v8_lvt diodes in their own n-wells divide VSTO (tap VSTO/8, or VSTO/6 when a PMOS with its gate on STRAP shorts two): STRAP drives one gate only, so no STRAP level can crowbar (DR15). det1/det2: an nfet_01v8_lvt top device with gate and body tied to its source (deep n-well) against an nfet_01v8 sense device on the tap, through a cascode; D2's sense device is 3/4 of D1's (its offset comes from the sense device, DR12); hysteresis by a switched parallel sense device; a current-bounded second stage and two buffers. |
 
 States: PUMPING (VSTO below D1) -> PASSED (DET1 high: pass switch closed, boost controller powered) ->
 READY (DET1 and DET2 high: load switch closed, ring halted). Below D2's falling trip the load switch opens

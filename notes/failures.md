@@ -1,6 +1,7 @@
 # Design failures
 
-Each design failure met on the way: symptom, cause, fix. Newest last within each block.
+Each design failure met on the way: symptom, cause, fix (or "open"). Newest last within each section. Figures name
+the bench or deck that made them; exploration decks lived in build/ (not committed).
 
 ## Benches
 
@@ -19,3 +20,300 @@ Each design failure met on the way: symptom, cause, fix. Newest last within each
   periods" although the clock ran. Cause: the count node (a 1 F capacitor fed by |dV(CK)/dt|) had no DC path;
   the .dc sweep before the transient, with gmin at 1e-15 S, left the node's derivative state broken. Fix: 1e12 ohm
   from the count node to ground (a 1e12 s time constant).
+
+## Ring and pump
+
+Each entry: symptom, cause, fix (or status). Figures come from `make -C /work/main block B=... WITH=...`
+runs or from exploratory decks under build/block/ring-proto and build/block/pump-proto.
+
+1. **CK did not swing into the pump (5-stage ring, FO4 taper).** CK moved 0..60 mV at tt 0.3 V.
+   Cause: at 0.3 V the nfet_01v8_lvt gives 2.5 nA/um, so one FO4 buffer stage takes about half a ring
+   half-period of a 5-stage ring; the deep stages never reached the rails. Fix: 9-stage ring, FO3 taper
+   (20/60/180/600/2000 um NMOS), final driver sized to carry N_pump x Iout.
+
+2. **Cross-coupled latch between the two buffer chains stuck one chain.** A small latch between a2 and b2
+   (to align CK and CKB) distorted a2's duty cycle so much that a3 never rose above 0.17 V and CKB sat at 0.
+   Fix: latch removed; chain b starts with a phase interpolator (two half inverters from n1, which lags
+   NOT n0 by one ring stage, and from n8, which leads it by one stage, outputs tied).
+
+3. **Pump gave ~0 nA at tt 0.3 V with skewed clocks.** With chains fed from n0 and n1 (one ring stage of
+   skew) CK and CKB were both high or both low for a tenth of the period; both-high turns on both input
+   NMOS of a stage (back to its input), both-low both output PMOS (back from its output). Fix: the
+   interpolator of item 2; this is also why the clocks are complementary without non-overlap.
+
+4. **Pump current-limited at tt 0.3 V; wider NMOS switches made it worse.** The cross-coupled input NMOS has
+   only the stage gain (~0.2 V) as gate drive. 180 -> 350 um gave 106 -> 92 nA at 1.26 V (5 stages, 6 pF), and
+   240 -> 400 um gave 120 -> 107 nA (8 pF): their gates load the flying nodes and cut the swing. Fix: 8 pF
+   caps with 240 um switches (120 nA at 1.26 V, tt 0.3 V); more stages (6) did not help (108 nA).
+
+5. **pfet_01v8_lvt corner spread: sf 0 C against fs 70 C.** Per um (L 0.35, 3 um fingers) the PMOS gives
+   58 nA on at sf 0 C, 0.4 V, and leaks 153 nA at VGS = 0 at fs 70 C. Pump PMOS 15 um: sf 0 C 50 nA;
+   90 um: fs 70 C 193 nA (leakage back from each stage output) and tt 0.3 V 88 nA. Chosen: 60 um
+   (sf 0 C 217 nA, fs 70 C 793 nA). The ring and buffers are NMOS-heavy (15:1 in the ring) for the same reason.
+
+6. **fs 0 C, 0.4 V: pump below the locked 200 nA (146 nA).** The CK low level stays at ~0.11 V there
+   (ring bench: ck_lo_v = 0.109): the final driver NMOS (6 nA/um at fs 0 C) loses against the final PMOS's
+   off current plus the recharge current of the pump. Tried: final PMOS 297 -> 198 um (fs 0 C 157 nA, sf 0 C
+   163 nA: worse), driver 2000 -> 3200 um with a 1000 um pre-driver (sf 0 C 180 nA; at fs 0 C the probe run
+   did not see CK cross 0.3 VIN), pump NMOS 240 -> 400 um (fs 0 C 84 nA). **Open.** Likely fixes: final
+   PMOS gate overdriven above VIN in its off state (e.g. a driver stage on a pump node), or an NMOS-only
+   final stage with a bootstrapped pull-up.
+
+7. **Stretch 0.25 V at fs 0 C cannot oscillate with an L = 0.35 ring PMOS.** pfet_01v8_lvt (0.42 um) leaks
+   21 nA at VGS = 0 while nfet_01v8_lvt (5 um) gives 0.27 nA on: no inverter can pull low. Open (stretch row).
+
+8. **ngspice: "could not find a valid modelname" for W = 1680 nf = 240.** The kit's bins limit the
+   instance width; large drivers are split with mult (e.g. 4 x 500 um, nf = 50).
+
+9. **Bench: `destroy all` removed the step sizes computed in .control** (let vectors live in the old
+   plot). They are now kept as variables (`set tsv = $&ts`).
+
+## psc and sw
+
+Each entry: symptom, cause, fix. Figures come from exploration decks in build/block/psc-explore/ (plain ngspice,
+same kit models) or from the block benches, whose commands are given.
+
+### psc
+
+1. **A diode clamp could not hold VPSC - VSTO across the clock range.**
+   Symptom: doubler with 50-200 fF flying caps and one diode clamp (pfet_01v8_lvt 0.42/1 .. 0.42/8): 0.23-0.26 V
+   at tt 0.3 V 1 MHz but 0.41-0.51 V at ff 70 C 0.6 V 300 MHz and 0.52-0.57 V at ss 0 C 0.6 V 300 MHz.
+   Cause: with no series limit the pump's output conductance is 2 C f, which varies 300x from 1 to 300 MHz (and the
+   open level from 0.28 to 0.57 V). A subthreshold clamp gains only one decade per ~85 mV, so no clamp size leaks
+   little enough at tt 0.26 V and sinks the ff pump at 0.35 V.
+   Fix: RS, 1.5 MOhm (res_xhigh_po_0p35, L = 262 um), in series with the output. The pump can then push at most
+   about (open level - VPSC)/RS at any rate; RS C1 = 0.3 us stays under half a period at 1 MHz.
+
+2. **PMOS clamp leaked at fast-P, hot corners.**
+   Symptom: clamp pfet_01v8_lvt 0.42/1.5 with RS: VPSC - VSTO 0.21 V at fs 70 C 0.4 V 1 MHz, 0.25 V at fs 0 C.
+   Cause: pfet_01v8_lvt at fs is far faster than at tt (71 nA at |Vgs| = 0.21 V, fs 70 C, W/L = 0.42/1, against
+   1.9 nA at 0.26 V, tt 27 C).
+   Fix: the clamp is nfet_01v8_lvt 2/0.5, diode-connected, p-well on VSTO in deep n-well. NMOS LVT spreads less over
+   sf/fs; the same sweep gave 0.25-0.37 V over tt, ff, ss, sf, fs at 0.4-0.6 V.
+
+3. **Recharge NMOS too weak at fs 0 C, too wide at tt.**
+   Symptom: MN1/MN2 at W = 1-2 um: N1 came back only to VSTO - 0.14 V in half a 1 MHz period at fs 0 C 0.4 V, and
+   VPSC - VSTO was 0.21 V there. At W = 20 um the tt figure fell from 0.274 V to 0.23 V.
+   Cause: nfet_01v8_lvt at fs 0 C, VGS 0.38 V gives a few nA/um. The junction capacitance of a wide device divides
+   the swing on N1 (alpha = C1/(C1 + Cp)).
+   Fix: W = 5 um (W = 5 also gives about twice the current per um of narrow devices).
+
+4. **Large ripple on VPSC biased the clamp.**
+   Symptom: 0.12 V of ripple on VPSC with only the 50 fF load at fs 0 C 1 MHz. The clamp carried 14-24 nA on the
+   peaks and the mean fell.
+   Fix: CD, a MIM cap of ~400 fF (14 x 14 um) from VPSC to VSTO. It also makes VPSC follow steps on VSTO. The
+   resistor's body terminal (~30 fF of poly-to-well capacitance) goes to VSTO for the same reason.
+
+5. **VPSC lags VSTO on a ramp when no clock runs (not fixed: listed).**
+   Symptom: `make -C /work/main block B=psc CORNER=tt TEMP=27 VDD=0.3` prints vpsc_noclk_min_mv = -402
+   (-237 to -485 over the corners). VSTO is ramped 0 -> 1.2 V in 200 us with CK = CKB = 0.
+   Cause: C1 and C2 tie N1 and N2 to the stopped clocks, i.e. to VSS. N1 and N2 stay low, so the cross-coupled
+   MN1/MN2 have VGS < 0 and stay off, and MP1/MP2 conduct from VPX down to N1/N2 until the n+/p-well junctions on
+   VSTO forward-bias at about 0.4 V. A larger CD (200 -> 400 fF) changed -405 mV to -402 mV.
+   Status: with the clock running the same ramp (in 20 us) gives vpsc_ramp_min_mv = -3 .. -10 mV at every corner.
+   In the IP, VSTO rises only while the ring clocks the pump. A hold or a droop with the clock stopped
+   keeps VPSC >= VSTO through the clamp's VGS = 0 path and CD. The case needs a clock-independent pull-up of
+   N1/N2 to VSTO that does not load the pump; none was designed.
+
+6. **Bench at 300 MHz and 0.3 V was not settled.**
+   Symptom: i_vsto_na = 6-7.6 nA at tt 0.3 V 300 MHz, and the mean of VPSC kept creeping.
+   Cause: MN1/MN2 at VGS = 0.28 V need ~0.3 us to refill N1. At 300 MHz that is 100 periods, so the mean of
+   N1 drifts and C1 carries a net current. A 0.3 V ring does not run at 300 MHz.
+   Fix (bench): the fast clock follows the supply (300 MHz at VIN >= 0.55 V, 30 MHz at 0.35-0.55 V, 3 MHz below).
+   The bench prints the drift between consecutive windows.
+
+### sw
+
+7. **pfet_01v8_lvt at L = 0.35 um leaks far more than expected when off.**
+   Symptom: first cut (load switch 1/0.35 with its gate at VSTO, HALT inverter 0.42/0.35): 2.48 nA into VLOAD at
+   tt 27 C; the bench printed i_drain_na = 5.0 nA at tt.
+   Cause: at VGS = 0, |VDS| = 1.25 V: 2.5 nA/um at tt 27 C, 185 nA/um at ff 70 C and 428 nA/um at fs 70 C for
+   L = 0.35. At L = 1 the figures are 22 pA/um, 2.7 nA/um and 9.0 nA/um. The 18 pA/um in the project facts does
+   not hold for L = 0.35.
+   Fix: both switches are 6/0.7 with their open gates at VPSC (super cut-off). The load gate now comes from a second
+   level shifter (LS2). HALT's PMOS takes its gate from LG (at VPSC while open). PMOS left at VGS = 0 with DETs low
+   (MPB, MPD) are 0.42/4. Result: i_vload_na <= 0.025 nA and i_drain_na <= 1.04 nA at every corner up to 70 C.
+
+8. **Drain figure read before VPSC had settled.**
+   Symptom: i_drain_na = 5.26 nA at fs 0 C 0.4 V, which fell to 0.085 nA when the run was 80 us long.
+   Cause: VPSC settles in ~30 us at 30 MHz. Charging the gate and well capacitances of the level shifters and of
+   CL from VSTO looked like drain.
+   Fix (bench): run A lasts max(50 us, 40 us + 400 periods), and i_drain_drift_na is printed.
+
+9. **Too fast a power-up ramp opened the pass switch.**
+   Symptom: VSTO 0 -> 1.25 V in 2 us with a 3 MHz clock at tt: the pass gate fell 184 mV below VSTO and VCTL rose to
+   0.5 V (open ratio 0.4).
+   Cause: VPSC follows VSTO through CD (divided by the gate and well capacitances to VSS) and through RS. It cannot
+   follow 0.6 V/us, 30x the slew the tt pump can give 50 pF.
+   Fix (bench): the ramp is 10 us (pg_min_fast_mv, a stress figure: -69 mV at tt 3 MHz, -44 mV at ss 0 C,
+   -39 mV at sf 0 C, > -6 mV elsewhere). The 20 us ramp at 1 MHz (pg_min_mv) gives -5 .. -31 mV. The tt stress
+   figure misses -50 mV and is listed in the report.
+
+10. **Load closing in a race with the pass switch; then a deadlock at fs 0 C.**
+    Symptom: with LG pulled down by DET1 AND DET2 directly, the load closed only 7-30 ns after the pass switch when
+    DET2 was high first (the order was a race). Gating LS2's pull-down with PGB instead deadlocked at fs 0 C,
+    VSTO = 0.75 V: VPSC fell to 0.47 V, LG stuck at 0.44 V, and the load never closed.
+    Cause: PGB is in the VPSC domain. The crowbar through the ratioed LS2 pulled the weak VPSC (1.5 MOhm source)
+    down, and that weakened the NMOS gated by PGB.
+    Fix: PCL = NOT PG, an inverter on VSTO, skewed so that it rises only once PG is near VSS. It gates LS2's
+    pull-down in series with DET2. The load now closes causally after the pass gate is down, and its pull-down
+    does not sag with VPSC.
+
+## Core (D1, D2, range select)
+
+The first cut (entries 1-9) is the core in xschem/ now. The second design (entries 10-19: a shared reference node R
+from an off-current-biased stack, sense devices with their gates on VSTO) met its DC and mismatch targets but fired
+early on every VSTO ramp from 0 V, since R settles in milliseconds at 0 C; it was not taken into the IP.
+
+Each entry: symptom, cause, fix (or "open" if the first cut still has it). Figures come from ngspice 45
+runs of raw exploration decks (build/block/core-scratch/) and of bench/block/core.sp (`make block B=core ...`).
+
+### 1. An all-NMOS stack gives 0.05-0.25 V per device
+- Symptom: an nfet_01v8_lvt zero-Vgs top device over a stack of diode-connected nfet_01v8 settles at
+  0.05-0.25 V per stacked device (tt, 0-70 C); 0.9 V needs 4-14 devices, and a trip that is N times one
+  device's voltage carries N times its mismatch and its temperature coefficient.
+- Cause: at the zero-Vgs current of an LVT device, an nfet_01v8 diode sits only (Vt difference, about 0.13 V)
+  plus n Vt ln(size ratio) above zero.
+- Fix: the trip is taken as N times one NMOS comparison (sense nfet_01v8 MS against the LVT top device MT) at
+  a tap X = VSTO/N of a divider of identical PMOS diodes (rsel). The divider only sets a ratio, which does not
+  depend on the PMOS corner; the comparison that moves with process is NMOS against NMOS.
+
+### 2. A PMOS stack does not track over corners
+- Symptom: pfet_01v8_lvt top over pfet_01v8 diodes gives 0.4-0.8 V per device, but moves +/- 75 mV per
+  device between ss/sf and ff/fs at 27 C (+/- 150 mV for a stack of two).
+- Cause: the pfet_01v8 and pfet_01v8_lvt Vt shift by different amounts at the PMOS corners.
+- Fix: not used for the trip (see 1).
+
+### 3. Temperature coefficient of the comparison
+- Symptom: with a long sense device (L = 4-8 um) the trip rose 26 % from 0 to 70 C (pure n Vt ln ratio).
+- Cause: a large W/L ratio between top and sense devices makes the comparison PTAT.
+- Fix: MS at L = 0.25 um against MT at L = 0.5..1 um: the comparison voltage is about 0.13-0.15 V and flat
+  within +/- 3 % over corners and 0-70 C (scan in build/block/core-scratch/scan2.py).
+
+### 4. ngspice's default gmin breaks the detector at cold corners
+- Symptom: with gmin = 1e-12 S, DET1 and DET2 go high at VSTO = 0.34 V in the .dc sweep at ss, 0 C
+  (build/block/core-gmin12-ss-0); at tt 27 C the trip moves by -9 mV and the drain reads 0.47 nA instead of 0.13 nA.
+- Cause: gmin adds 1 pA per volt across every junction, as large as the 0.1-10 pA currents at 0 C.
+- Fix: bench/block/core.sp sets `.options gmin=1e-14 abstol=1e-15`. Every deck that holds the core (the whole-IP
+  benches too) needs the same options; this is for the lead to carry into signoff's decks.
+
+### 5. One .dc sweep over two bistable detectors loses state
+- Symptom: in a free sweep of the whole core, D2 jumps high at D1's rising trip (D2 - D1 = 0) or D1 drops at
+  D2's falling trip, at some corners and not others; a larger itl2, KLU, rshunt and smaller steps changed which
+  corners failed, not whether any did.
+- Cause: when one detector snaps, Newton lands the other, which is inside its own hysteresis window, in either
+  of its two states.
+- Fix (partial): the bench holds the other detector's DET at VSS through 1 ohm (its loop is then open and it
+  cannot snap) while it sweeps one detector, and checks the free sweep's first snap in each direction against
+  that (dc_check_mv). Open: at 0 C corners and in several mismatch samples the held sweeps still fail
+  (dc_check_mv 8-155 mV, D2 - D1 = 0 read): the held detector's own Y node still makes a fast transition and the
+  other detector, sitting in a shallow on-state, gets pulled over. The real fix is a sharper sense node (see 6).
+
+### 6. Sense node Z falls gradually (low gain)
+- Symptom: Z falls over 100-150 mV of VSTO; with an inverter on Z the core drew 27 nA at ff 70 C, 1.2 V strap,
+  at D1 - 20 mV (crowbar with Z at mid-rail).
+- Cause: the trip is referred to X = VSTO/6..8, so the sense current changes e-fold only every N n Vt
+  (about 200-300 mV of VSTO), while MT's drain-induced barrier lowering raises its current as Z falls.
+- Fix (partial): a cascode MC (gate on VSTO) on MS, and a current-bounded second stage (MP2 against a zero-Vgs
+  pull-down MK2) instead of an inverter on Z: drain now 3.6 nA at ff 70 C, 4.2 nA at fs 70 C. Open: the gain
+  itself, which sets lag (7) and the state trouble in (5).
+
+### 7. Lag is 200-300 mV at both ramp rates (open)
+- Symptom: d1_lag_mv (50 mV/us) and d1_lag_slow_mv (0.5 mV/us) are 165-303 mV at every corner; at most
+  cold corners DET1 does not rise before VSTO reaches 1.45 V.
+- Cause: MT's zero-Vgs current (about 50 pA at tt 27 C, a few pA at 0 C, bounded by the drain row at ff 70 C)
+  must pull Z's 20-30 fF down by about 0.4 V, and the overdrive grows only e-fold per N n Vt of VSTO.
+- Fix: open. Options: sense at a larger fraction of VSTO (N = 2-3, needs a larger and temperature-flat
+  comparison voltage), a smaller Z swing (second stage nearer VSTO, needs a PMOS that leaks less than MK2 at every
+  corner), regeneration that starts before DET rises.
+
+### 8. LVT second-stage PMOS holds Y at mid-rail at power-up
+- Symptom: with MP2 = pfet_01v8_lvt, DET1 and DET2 went high at VSTO = 0.14-0.44 V (.dc, every corner).
+- Cause: MP2's zero-Vgs leakage (pfet_01v8_lvt, about 18 pA/um at 27 C) exceeds MK2's off-current.
+- Fix: MP2 = pfet_01v8 (regular Vt) W = 0.42 L = 1, MK2 = nfet_01v8_lvt W = 2 L = 0.5.
+
+### 9. DET1 fires early on the 50 mV/us ramp at sf (open)
+- Symptom: at sf 0 C and sf 27 C (1.2 V strap) DET1 rises at VSTO = 0.85 V and 0.78 V on the 50 mV/us ramp
+  (d1_lag_mv = -398 and -486 mV), far below the static trip (1.25-1.27 V).
+- Cause: MT's pA pull-up cannot hold Z at VSTO while VSTO ramps at 50 mV/us; Z lags far enough that MP2 turns on.
+- Fix: open. A coupling capacitor from VSTO to Z (kit MIM, about 20 fF) would make Z follow the ramp at the
+  cost of more lag.
+
+# Second design (shared reference R, source-referenced sense): design failures met
+
+Figures from ngspice 45: exploration decks in build/block/core2-scratch/ (py/*.py, kit models trimmed to the four
+devices used, same parameters), and bench/block/core.sp in build/block/core2-<corner>-<temp>[-s<seed>]/.
+
+### 10. ngspice does not converge at 0 C with abstol = 1e-16
+- Symptom: .dc sweeps stopped at VSTO = 0.12 V at tt 0 C ("timestep too small", gmin and source stepping failed).
+- Cause: abstol below the fA level of the leakage currents at 0 C.
+- Fix: `.options gmin=1e-15 abstol=1e-15` (bench/block/core.sp). The whole-IP decks need the same two options.
+
+### 11. "set rndseed" does not seed the kit's mismatch draws
+- Symptom: the same rndseed (in .spiceinit or in .control) gave different agauss values run to run (two runs of a
+  one-line agauss deck: -0.46 and -1.44); the first cut's 30 "seeded" mismatch runs were not reproducible.
+- Cause: ngspice 45 draws .param agauss at parse time, not from rndseed.
+- Fix: the bench runs `setseed N` then `reset` at the top of .control (N from `set mcseed=N` in the run folder's
+  .spiceinit); the same N then gives the same draw (checked: -0.687866 twice for N = 5), and both straps use it.
+
+### 12. PTAT trips with a long sense device and a wide-ratio stack
+- Symptom: MS = 4 x W 0.42 L 8 against I_z of 50 um LVT, stack W 20 L 0.5 under MT 200 um: D1 0.66 (ss 0 C) to 0.89 V
+  (ff 70 C), +2 to +3 mV/K.
+- Cause: every W/L ratio between the LVT current source and the nfet_01v8 it biases adds n Vt ln(ratio), PTAT.
+- Fix: build both R and u_s from "flat units": nfet_01v8 W = 5 L = 0.18 diodes under MT 7.5/0.5 per unit (R of 4 or 5
+  units within +/- 6 mV over tt/ss/ff/sf/fs and 0-70 C, py/rscan2.py) and MS W = 5 L = 0.25 against about 6 um of LVT per
+  unit (u_s within +/- 3-13 mV, py/us2.py). W = 5 sits at the kit's W bin edge (5-7 um); the flatness belongs to that bin.
+
+### 13. nf > 1 moves a device into another model bin
+- Symptom: R of the flat stack (0.70 V +/- 6 mV as separate W = 5 devices) spread to 0.61-0.78 V over corners when
+  the same width was drawn as one device with nf = 16 (W = 80).
+- Cause: the kit's models bin on the instance W (W = 80), not on W/nf (checked: W = 10 nf = 2 equals W = 10 nf = 1).
+- Fix: parallel copies with mult (m =) of the W = 5 device; matched pairs stay separate instances.
+
+### 14. A PMOS-LVT current mirror for I_z
+- Symptom: with pfet_01v8_lvt W 0.42 L 20 mirrors, D2 - D1 went to 180-210 mV at fs; with regular pfet_01v8 mirrors the
+  DC was right but DET1 fired at 0.45-0.5 V on a 1 ms ramp at tt 27 C and ff 70 C.
+- Cause: at fs 0 C the PMOS zero-Vgs leak (0.85 pA) exceeds I_z (about 1 pA), so the mirror no longer mirrors; with
+  regular PMOS the mirror gate node P sits on large Cgs to VSTO and follows VSTO up a ramp, so the mirror turns off
+  and Z loses its pull-up.
+- Fix: back to the brief's MZ (zero-Vgs nfet_01v8_lvt, gate = source = body = Z): no bias node, Z coupled to VSTO.
+
+### 15. R-domain inverters and the cross-coupled level shifter
+- Symptom: inverters powered from VSTO to R dumped PMOS-LVT leakage into R (0.6 nA per device at fs 70 C against I_b
+  0.7 nA): D2 - D1 = 124-227 mV at fs; the PMOS-input level shifter with current-limited latch did not flip in the
+  first .dc at tt 27 C (A stayed at 0.90 V with VSTO = 1.2 V), and from the measured device currents (pfet_01v8_lvt
+  on at Vsg 0.4 V at sf 70 C against its zero-Vgs leak at fs 70 C) the sizing window was about a factor of 2.
+- Cause: leakage of one polarity against currents of the other polarity spans a factor 1e3-1e5 over corners.
+- Fix: no R domain at all. Z drives PA (pfet_01v8_lvt) against a sink NL that mirrors 8x the zero-Vgs leak of the same
+  PMOS (MLR -> MND -> NL): PMOS against PMOS, so A rises when Z is about 2 n Vt below VSTO at every corner.
+
+### 16. Hysteresis switch too weak with its body on VSS
+- Symptom: hysteresis 5-47 mV (5 mV at fs 70 C) with an nfet_01v8_lvt switch gated by A.
+- Cause: source at H ~ R (0.65-0.9 V), body at VSS: Vth + body effect above the 0.27 V of gate drive.
+- Fix: regular pfet_01v8 switch (source Z, gate AB): off with no leak before the trip, on with Vsg ~ R after it.
+
+### 17. Output at VSTO < 0.35 V
+- Symptom: in the .dc sweep from 0.2 V, DET read 0.27 V at VSTO = 0.3 V (crossing VSTO/2).
+- Cause: regular-Vt buffer inverters do not switch below their thresholds.
+- Fix: LVT pull-up in the first inverter (PB1) and LVT pull-down at the output (NO).
+
+### 18. .dc sweep lands D2 in its upper state when D1 snaps (second design)
+- Symptom: D2 - D1 = 0 or negative in .dc at several corners with D2 - D1 = 60-80 mV and hysteresis 50-70 mV.
+- Cause: D2's falling trip lay below D1's rising trip, so when Newton restarts at D1's fold both D2 states are valid.
+- Fix: D2 - D1 raised to 94-132 mV (I_z of D2 = 4 x MZ with MS2 = 1 unit against MS1 = 2 units, k = 8) while hysteresis
+  stays 53-71 mV; bench prints d2f_minus_d1r_min_mv (the margin, 39-61 mV at corners, >= 17 mV in all 120 draws). Cost:
+  D2 - D1 is above the 60 mV aim.
+
+### 19. The shared reference R cannot follow VSTO ramps (open, the main miss)
+- Symptom: DET1 fires at 0.50-0.75 V on 1 ms, 5 mV/us and 50 mV/us ramps (tt 27 C: -680, -636, -464 mV from the static
+  trip), and 17-270 mV early on the 2 V/us ramp at 70 C; at 0 C even a 20 ms ramp to D1 - 20 mV fires DET.
+- Cause: R is a ground-referenced node whose capacitance (stack, about 1.5 pF) is charged only by MT's zero-Vgs current
+  (9 pA at ss 0 C, 3.7 nA at ff 70 C): tau = C R / I_b is about 20 ms at 0 C and 0.3 ms at 70 C. While R lags, VSTO - R
+  exceeds u_s and MS pulls Z down. For any zero-Vgs LVT device, C r / I (its own junction and overlap capacitance times
+  a 5 mV/us ramp over its current) is about 100 at ss 0 C, so no node biased that way can hold a DC value on such ramps.
+- Tried: a MIM from VSTO to R (0.3-3 pF), one from Z to VSTO (10-30 fF) and one from VSTO to NB (20 fF): each moved the
+  error from early to late, until the detectors no longer fired before 1.45 V at 0 C; fs 0 C still fired at 0.51 V.
+  Not kept.
+- Fix: open. The reference has to follow VSTO by a capacitance ratio that equals its DC ratio (a divider of identical
+  devices, as in the first cut, at the cost of gain), or the bias at 0 C has to be about 100x larger (a bias current with
+  a weak temperature coefficient instead of LVT leakage).
