@@ -60,6 +60,11 @@ meas tran vlo min v(vlo)
 let vdev_max_v = vhi - vlo
 echo "vdev_max_v = $&vdev_max_v"
 echo "d1_v = $d1s"
+* a run whose load closed before VSTO reached D1 - 20 mV has no open-ratio window: t_ready_us is withheld
+if vsto_max_v < $lw2s
+  echo "t_ready_us withheld: the load switch closed before VSTO reached D1 - 20 mV"
+  quit
+end
 if fin > 0.5
   meas tran t_arm when v(vsto)=v(larm) rise=1
   meas tran rctl_arm find v(rctl) at=t_arm

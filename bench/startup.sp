@@ -2,7 +2,7 @@
 *
 * t_up_us is the first time V(VSTO) >= V(VIN) + 0.3 V, which needs the ring running and the pump pumping.
 * The transient starts from every node at 0 V (uic, no .ic: DR14) and ends on that event, after 3000 ring
-* periods, or at 1.5 ms (DR13). f_ck_khz is the clock over five whole periods in the last fifth of the run.
+* periods, or at 1.5 ms (DR13). f_ck_khz is the clock over five whole periods in the second half of the run.
 .include spice/narkick.spice
 .include bench/ip.inc
 .param strap=1
@@ -24,7 +24,7 @@ if v(up)[n-1] > 0.5
   meas tran t_up when v(vsto)=v(larm) rise=1
   let t_up_us = t_up * 1e6
   echo "t_up_us = $&t_up_us"
-  let tf = 0.8 * t_up
+  let tf = 0.5 * t_up
   meas tran tck1 when v(xdut.ck)=v(lhin) rise=1 td=$&tf
   meas tran tck6 when v(xdut.ck)=v(lhin) rise=6 td=$&tf
   let f_ck_khz = 5 / (tck6 - tck1) / 1000

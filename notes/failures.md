@@ -20,6 +20,20 @@ the bench or deck that made them; exploration decks lived in build/ (not committ
   periods" although the clock ran. Cause: the count node (a 1 F capacitor fed by |dV(CK)/dt|) had no DC path;
   the .dc sweep before the transient, with gmin at 1e-15 S, left the node's derivative state broken. Fix: 1e12 ohm
   from the count node to ground (a 1e12 s time constant).
+- **VSTO jumped 0.27 V in one time step.** Symptom: the cold start at fs, 70 C, 0.4 V ended at 39 us with the
+  load "closed" at VSTO = 0.55 V; VSTO, VCTL and VLOAD had jumped from 0.26 V to 0.53 V between two points 20 ns
+  apart, 13 pC on 50 pF that nothing in the IP can deliver. The same deck without signoff's start-up file
+  (ngbehavior=hsa) ran on to a normal hand-over. Cause: the trapezoidal rule accepted a wrong Newton solution on
+  this marginal circuit (pA nodes, gmin 1e-15 S). Fix: gear integration for every run ([spice] options); the
+  same case then hands over at 919 us and the typical cold start is unchanged (1066 us).
+- **The drain bench read settling as drain.** Symptom: 46 nA at ff, 70 C, 1.2 V strap, falling from hold to
+  hold (46, 35, 27 nA). Cause: holds of 60 ring periods (5 us at 12 MHz) against VPSC's 30 us settling through
+  psc's 1.5 MOhm. Fix: holds of at least 40 us; the same case reads 5.4 nA.
+- **A .dc sweep of the core gave trips 50-110 mV away from slow ramps.** Symptom: the 1.2 V-strap D1 trip read
+  1.18 V from the .dc sweep at tt, 70 C, and 1.23-1.29 V from ramps of 0.3 to 30 V/s (converging to 1.23 V);
+  falling trips came out above rising ones. Cause: the .dc solutions of two bistable detectors with pA nodes land
+  in either state (core entry 5). Fix: trips come from ramps at the 10 nF rate (0.03 mV/us), in the det bench and
+  in the core copy that sets the whole-IP benches' hold points; the .dc figures are printed beside them.
 
 ## Ring and pump
 
