@@ -4,7 +4,8 @@
 * period. The second starts from every node at 0 V and takes VSTO from below to D1 - 100 mV, then
 * D1 - 60 mV, then D1 - 20 mV, each held for 60 ring periods but at least 40 us (VPSC settles through psc's
 * 1.5 MOhm in some 30 us at the fast corner; a 5 us hold read 46 nA of settling as drain at ff, 70 C). i_na is the largest of
-* the three mean currents drawn from the storage source over the last 20 whole clock periods of each hold:
+* the three mean currents drawn from the storage source over the last 20 whole clock periods of each hold
+* (whole periods from the period count):
 * detectors, range select, psc, the switches' leakage into the boost (30 MOhm) and load (1 MOhm) loads, and
 * the drivers. Withheld unless DET1 and DET2 stayed low and the ring ran (DR8). No wire loads: the
 * leaves are placed here without the top level.
@@ -31,14 +32,13 @@ Bup1r up1r 0 V = v(dref1) > 0.9 * v(vref) ? 1 : 0
 Rsrh sref vref {1k + (1 - strap) * 1T}
 Rsrl sref 0 {1k + strap * 1T}
 Bhref lhref 0 V = 0.5 * v(vref)
-Bhin  lhin 0 V = 0.5 * v(vin)
 Bdpsc dpsc 0 V = v(vpsc) - v(vsto)
 Bck ckq 0 V = 0.5 * (1 + tanh((v(ck) - 0.5 * v(vin)) / 0.01))
 Bcnt 0 cnt I = abs(ddt(v(ckq))) / 2
 Ccnt cnt 0 1
 * a DC path for the count node (1e12 s time constant); without it the count stayed at 0 after an earlier analysis
 Rcnt cnt 0 1e12
-.save v(vsto) v(vin) v(ck) v(det1) v(det2) v(cnt) v(lhin) v(dpsc) i(vhold) v(vref) v(dref1) v(lhref) v(up1r) v(ckq)
+.save v(vsto) v(vin) v(det1) v(det2) v(cnt) v(dpsc) i(vhold) v(vref) v(dref1) v(lhref) v(up1r) v(ckq)
 .control
 set num_threads=1
 * D1's rising trip from the core's copy: its ramp, the TEG at 0 V, until DET1 is high
@@ -62,10 +62,10 @@ reset
 delete all
 stop when v(cnt) > 40
 tran 10n 500u 0 50n uic
+* periods from the count, which the stop condition guarantees reached
 meas tran t_on when v(cnt)=10 rise=1
-meas tran tp1 when v(ck)=v(lhin) rise=1 td=$&t_on
-meas tran tp2 when v(ck)=v(lhin) rise=11 td=$&t_on
-let tper = (tp2 - tp1) / 10
+meas tran tp2 when v(cnt)=30 rise=1
+let tper = (tp2 - t_on) / 20
 let th = 60 * tper
 if th < 40u
   let th = 40u
@@ -91,12 +91,17 @@ let imax = -1
 let dmin = 10
 let det1max = 0
 let det2max = 0
+let nheld = 0
 foreach k 1 2 3
+* the last 20 whole periods of hold k (each hold is at least 40 periods long): from the period count
   let tk = tr + $k * th + ($k - 1) * 0.2u
-  let ta = tk - 22 * tper
-  meas tran c1 when v(ck)=v(lhin) rise=1 td=$&ta
-  meas tran c2 when v(ck)=v(lhin) rise=21 td=$&ta
+  meas tran cnt_end find v(cnt) at=$&tk
+  let k2 = floor(cnt_end)
+  let k1 = k2 - 20
+  meas tran c1 when v(cnt)=$&k1 rise=1
+  meas tran c2 when v(cnt)=$&k2 rise=1
   meas tran ik avg i(vhold) from=$&c1 to=$&c2
+  let nheld = nheld + 1
   meas tran dk min v(dpsc) from=$&c1 to=$&c2
   meas tran d1k max v(det1) from=$&c1 to=$&c2
   meas tran d2k max v(det2) from=$&c1 to=$&c2
@@ -122,7 +127,7 @@ echo "vpsc_min_mv = $&vpsc_min_mv"
 echo "d1_v = $d1s"
 echo "det1_v = $&det1max"
 echo "det2_v = $&det2max"
-if (det1max lt 0.1) and (det2max lt 0.1)
+if (det1max lt 0.1) and (det2max lt 0.1) and (nheld eq 3)
   echo "i_na = $&imax"
 else
   echo "i_na withheld: DET1 or DET2 went high during a hold"

@@ -31,12 +31,11 @@ Bhref lhref 0 V = 0.5 * v(vref)
 Sforce vsto vf fctl 0 swforce
 .model swforce sw vt=0.5 vh=0.1 ron=1 roff=1e15
 * measurement aids (voltage-controlled sources that load nothing): the arming level VIN + 0.3 V, the
-* closed level 0.9 V(VSTO), half of VSTO for the detector outputs, half of VIN for the clock, and the
+* closed level 0.9 V(VSTO), half of VSTO for the detector outputs, and the
 * open ratios of the two switches
 Barm  larm 0 V = v(vin) + 0.3
 Bl09  l09  0 V = 0.9 * v(vsto)
 Bhalf lhalf 0 V = 0.5 * v(vsto)
-Bhin  lhin 0 V = 0.5 * v(vin)
 Brctl rctl 0 V = v(vctl) / max(v(vsto), 1m)
 Brld  rld  0 V = v(vload) / max(v(vsto), 1m)
 * ring periods so far (bounds each run by a count of periods, DR13): a smooth comparator of CK against

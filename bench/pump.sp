@@ -15,19 +15,19 @@ Vforce vf 0 PWL(0 0 20u 1.0)
 Vfctl fctl 0 dc 1
 * power drawn from the TEG at the IP's VIN pin
 Bpin pin 0 V = -v(vin) * i(vteg)
-.save v(vsto) v(vin) v(xdut.ck) v(xdut.det1) v(xdut.det2) v(cnt) v(lhin) v(pin) i(vforce)
+.save v(vsto) v(vin) v(xdut.det1) v(xdut.det2) v(cnt) v(pin) i(vforce)
 .control
 set num_threads=1
 stop when v(cnt) > 460
 tran 20n 20m 0 50n uic
-meas tran t_set when v(cnt)=400 rise=1
-meas tran tck1 when v(xdut.ck)=v(lhin) rise=1 td=$&t_set
-meas tran tck2 when v(xdut.ck)=v(lhin) rise=50 td=$&t_set
+* whole periods from the period count (bench/ip.inc), which the stop condition guarantees reached
+meas tran tck1 when v(cnt)=400 rise=1
+meas tran tck2 when v(cnt)=449 rise=1
 let f_ck_khz = 49 / (tck2 - tck1) / 1000
 meas tran iout avg i(vforce) from=$&tck1 to=$&tck2
 meas tran pin avg v(pin) from=$&tck1 to=$&tck2
-meas tran det1_v max v(xdut.det1) from=$&t_set to=$&tck2
-meas tran det2_v max v(xdut.det2) from=$&t_set to=$&tck2
+meas tran det1_v max v(xdut.det1) from=$&tck1 to=$&tck2
+meas tran det2_v max v(xdut.det2) from=$&tck1 to=$&tck2
 echo "f_ck_khz = $&f_ck_khz"
 if (det1_v lt 0.1) and (det2_v lt 0.1) and (f_ck_khz gt 1)
   let iout_na = iout * 1e9
