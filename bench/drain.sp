@@ -24,21 +24,15 @@ Rl vload 0 1Meg
 Cl vload 0 1p
 Rsth strap vsto {1k + (1 - strap) * 1T}
 Rstl strap 0 {1k + strap * 1T}
-* a copy of the core on a source of its own for D1's trip: a ramp at 0.03 mV/us from 0.6 V with the TEG at 0 V
-* (see bench/ip.inc)
-xcref vref 0 sref dref1 dref2 core
-Vref vref 0 PWL(0 0.6 1u 0.6 30m 1.45)
-Bup1r up1r 0 V = v(dref1) > 0.9 * v(vref) ? 1 : 0
-Rsrh sref vref {1k + (1 - strap) * 1T}
-Rsrl sref 0 {1k + strap * 1T}
-Bhref lhref 0 V = 0.5 * v(vref)
+* a copy of the core for D1's trip (bench/coreref.inc)
+.include bench/coreref.inc
 Bdpsc dpsc 0 V = v(vpsc) - v(vsto)
 Bck ckq 0 V = 0.5 * (1 + tanh((v(ck) - 0.5 * v(vin)) / 0.01))
 Bcnt 0 cnt I = abs(ddt(v(ckq))) / 2
 Ccnt cnt 0 1
 * a DC path for the count node (1e12 s time constant); without it the count stayed at 0 after an earlier analysis
 Rcnt cnt 0 1e12
-.save v(vsto) v(vin) v(det1) v(det2) v(cnt) v(dpsc) i(vhold) v(vref) v(dref1) v(lhref) v(up1r) v(ckq)
+.save v(vsto) v(vin) v(det1) v(det2) v(cnt) v(dpsc) i(vhold) v(ckq)
 .control
 set num_threads=1
 * D1's rising trip from the core's copy: its ramp, the TEG at 0 V, until DET1 is high

@@ -5,6 +5,9 @@ the bench or deck that made them; exploration decks lived in build/ (not committ
 
 ## Benches
 
+Figures in this section come from `signoff sim signoff/narkick.toml BENCH --corner C` runs of the bench and corner
+named, on the commit that met the failure, and from the sign-off runs named in the README.
+
 - **Detector figures lost between analyses.** Symptom: the det bench printed D1's trip but `d1r_0 equals
   what?` for the rest. Cause: each ngspice analysis makes a new plot, and a `meas` result lives in the plot
   that was current; the next .dc hid it. Fix: every figure that crosses analyses is kept as a shell variable
