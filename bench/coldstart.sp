@@ -6,7 +6,8 @@
 * A switch is closed at the armed rising crossing of its output through 0.9 V(VSTO), armed once VSTO passes
 * VIN + 0.3 V while both outputs are at most 0.1 V(VSTO) (DR1). t_ready_us is printed only if both open
 * ratios stayed at most 0.1 from VIN + 0.3 V to D1 - 20 mV, the pass switch closed first, and it is still
-* closed over the 1 us after the load closed (DR2, DR3).
+* closed over the 1 us after the load closed (DR2, DR3). pass_late_mv is VSTO when the pass switch closes less
+* D1's trip (R1); vsto_max_v, vpsc_max_v and vdev_max_v are the run's peaks (DR5, R2).
 .include spice/narkick.spice
 .include bench/ip.inc
 .param strap=1 tegon=0
@@ -83,6 +84,10 @@ if fin > 0.5
   let lead_us = (t_load - t_pass) * 1e6
   echo "t_pass_us = $&t_pass_us"
   echo "lead_us = $&lead_us"
+* how late the pass switch closes on this bench's own ramp: VSTO at the closure less D1's 10 nF-rate trip (R1)
+  meas tran vsto_pass find v(vsto) at=t_pass
+  let pass_late_mv = (vsto_pass - $d1s) * 1000
+  echo "pass_late_mv = $&pass_late_mv"
 * (ngspice's let reads < and > as redirection: le, lt, ge and and are its comparison words)
   let ok = (rctl_arm le 0.1) and (rld_arm le 0.1) and (vctl_open_max le 0.1) and (vload_open_max le 0.1) and (t_pass lt t_load) and (rctl_after ge 0.9)
   if ok > 0.5

@@ -1,29 +1,39 @@
 * narkick detectors: the core alone (D1, D2, range select) on VSTO from a source (rows d1_trip_09, d1_trip_12,
-* d2_above_d1, d2_above_d1_mismatch)
+* d2_above_d1, d2_above_d1_mismatch; project rows pwrup_ratio, d1_lag)
 *
-* One core instance, both straps in the run (alterparam keeps the run's mismatch draw). For each strap:
+* One core instance, both straps in the run (alterparam keeps the run's mismatch draw). Every transient starts
+* from every node at 0 V (uic: a defined state, no operating point to fall back on) and brings VSTO up at
+* 50 mV/us, the fastest slope of the 50 pF cold start. For each strap:
 *   .dc sweeps of VSTO up from 0.2 V and down from 1.5 V, 1 mV steps, printed as d1dc_09_v ... (DC
 *       solutions of two bistable detectors land in either state at some corners: they are shown, not judged);
-*   a ramp up from an operating point at 0.6 V (both detectors low, a unique state) and a ramp down from one
-*       at 1.45 V (both high), each at 0.03 mV/us (300 nA into 10 nF, the hand-over rate of the product);
-*       a trip is VSTO where DET crosses V(VSTO)/2. The up ramp ends once DET2 is high, the down ramp once
-*       DET1 is low (DR13). Printed:
+*   rising trips: VSTO up to 0.6 V (both detectors low), held 20 us, then up at 0.03 mV/us (300 nA into 10 nF,
+*       the hand-over rate of the product) until DET2 is high; falling trips: VSTO up to 1.45 V, held 200 us
+*       (both detectors high), then down at 0.03 mV/us until DET1 is low. A trip is VSTO where DET crosses
+*       V(VSTO)/2. Printed:
 *   d1_09_v d2_09_v d1_12_v d2_12_v            rising trips, strap to VSS (0.9 V) and to VSTO (1.2 V)
 *   d1f_09_v d2f_09_v d1f_12_v d2f_12_v        falling trips (DR2: D2's above D1's)
 *   d21_min_mv                                 the smaller D2 - D1 of the two straps
-* Then, at the 1.2 V strap, d1_lag_mv: VSTO where DET1 reaches 90 % of VSTO, less D1's rising trip, VSTO ramping at 50 mV/us
-* (about the fastest slew of the 50 pF benches, DR4) from 300 mV below D1.
+*   pwrup_ratio                                power-up state (R3): the highest DET1/VSTO and DET2/VSTO while
+*                                              VSTO rises from 0 to D1 - 50 mV at 50 mV/us, both straps
+* Then, at the 1.2 V strap, d1_lag_mv: VSTO where DET1 reaches 90 % of VSTO, less D1's rising trip, on the same
+* 50 mV/us ramp from 0 V (DR4, R1).
 .param strap=0
-.param vr0=0.6 vr1=1.45 slew=30
-Vsto vsto 0 dc 0 PWL(0 {vr0} 1u {vr0} {1u + abs(vr1 - vr0) / slew} {vr1})
+.param vr0=0.6 vr1=1.45 slew=30 thold=20u
+* from 0 V at 50 mV/us to vr0, held thold, then to vr1 at slew (V/s)
+.param t1={vr0 / 50k}
+Vsto vsto 0 dc 0 PWL(0 0 {t1} {vr0} {t1 + thold} {vr0} {t1 + thold + abs(vr1 - vr0) / slew} {vr1})
 xcore vsto 0 strap det1 det2 core
 Rsth strap vsto {1k + (1 - strap) * 1T}
 Rstl strap 0 {1k + strap * 1T}
 Bhalf lhalf 0 V = 0.5 * v(vsto)
 Bhi2 hi2 0 V = v(det2) > 0.9 * v(vsto) ? 1 : 0
-Blo1 lo1 0 V = v(det1) < 0.1 * v(vsto) ? 1 : 0
+* DET1 low after the hold (the falling ramp's end; DET1 is low, too, before it first rises)
+Blo1 lo1 0 V = (time > {t1 + thold}) && (v(det1) < 0.1 * v(vsto)) ? 1 : 0
+* power-up: each DET over VSTO while VSTO is at least 0.2 V (below that the ratio is noise over nothing)
+Bpr1 pr1 0 V = v(vsto) > 0.2 ? v(det1) / v(vsto) : 0
+Bpr2 pr2 0 V = v(vsto) > 0.2 ? v(det2) / v(vsto) : 0
 Bhi1 hi1 0 V = v(det1) > 0.9 * v(vsto) ? 1 : 0
-.save v(vsto) v(det1) v(det2) v(lhalf) v(hi2) v(lo1) v(hi1)
+.save v(vsto) v(det1) v(det2) v(lhalf) v(hi2) v(lo1) v(hi1) v(pr1) v(pr2)
 .control
 set num_threads=1
 foreach s 0 1
@@ -35,13 +45,14 @@ foreach s 0 1
 * each analysis makes a new plot: its figures go on as shell variables
   set d1dc_$s = $&d1r
   set d2dc_$s = $&d2r
-* rising trips: 0.6 V -> 1.45 V at 0.03 mV/us, until DET2 is high
+* rising trips: 0 -> 0.6 V at 50 mV/us, held 20 us, then -> 1.45 V at 0.03 mV/us, until DET2 is high
   alterparam vr0 = 0.6
   alterparam vr1 = 1.45
+  alterparam thold = 20u
   reset
   delete all
   stop when v(hi2) > 0.5
-  tran 2u 30m 0 10u
+  tran 2u 30m 0 1u uic
 * a detector that never switched gets no trip (the rows that need it then go unmeasured); the others stand
   meas tran hmax max v(hi1)
   if hmax > 0.5
@@ -53,15 +64,19 @@ foreach s 0 1
     meas tran d2r find v(vsto) when v(det2)=v(lhalf) rise=1
     set d2r_$s = $&d2r
   end
-* falling trips: 1.45 V -> 0.6 V, until DET1 is low
+* falling trips: 0 -> 1.45 V at 50 mV/us, held 200 us, then -> 0.6 V at 0.03 mV/us, until DET1 is low
   alterparam vr0 = 1.45
   alterparam vr1 = 0.6
+  alterparam thold = 200u
   reset
   delete all
   stop when v(lo1) > 0.5
-  tran 2u 30m 0 10u
+  tran 2u 30m 0 1u uic
   meas tran lmax max v(lo1)
-  if lmax > 0.5
+  let th_end = 1.45 / 50k + 200u
+  meas tran hi1h find v(hi1) at=th_end
+  meas tran hi2h find v(hi2) at=th_end
+  if (lmax > 0.5) and (hi1h > 0.5) and (hi2h > 0.5)
     meas tran d1f find v(vsto) when v(det1)=v(lhalf) fall=1
     meas tran d2f find v(vsto) when v(det2)=v(lhalf) fall=1
     set d1f_$s = $&d1f
@@ -122,32 +137,76 @@ if $?d1f_1 & $?d2r_1
   let gf = ($d2f_1 - $d1f_1) * 1000
   echo "d21f_12_mv = $&gf"
 end
-if $?d1r_1 = 0
-  quit
+* power-up state and lag: for each strap whose D1 trip was found, VSTO from 0 V at 50 mV/us (the fastest slope of
+* the 50 pF cold start) up to D1 + 0.4 V, every node at 0 V at the start; the run ends once DET1 is high
+if $?d1r_0
+    alterparam strap = 0
+    let v1 = $d1r_0 + 0.4
+    let vpw = $d1r_0 - 0.05
+    set v1s = $&v1
+    set vpws = $&vpw
+    alterparam vr0 = $v1s
+    alterparam vr1 = $v1s
+    alterparam thold = 1u
+    reset
+    delete all
+    stop when v(hi1) > 0.5
+    tran 1n 40u 0 5n uic
+* the largest ratio while VSTO is under D1 - 50 mV (elementwise: no measure that can fail)
+    let below = v(vsto) lt $vpws
+    let p1 = vecmax(v(pr1) * below)
+    let p2 = vecmax(v(pr2) * below)
+    set p1_0 = $&p1
+    set p2_0 = $&p2
 end
-* lag at the fastest 50 pF slew, 1.2 V strap, from 300 mV below D1 (below the hysteresis band: one state, DR8)
-let v0 = $d1r_1 - 0.3
-let v1 = $d1r_1 + 0.4
-set v0s = $&v0
-set v1s = $&v1
-alterparam vr0 = $v0s
-alterparam vr1 = $v1s
-alterparam slew = 50k
-reset
-delete all
-* the run stops once DET1 is at 90 % of VSTO; VSTO there, less the rising trip, is the lag
-stop when v(hi1) > 0.5
-tran 1n 16u 0 5n
-let n = length(time)
-if n < 2
-  echo "d1_lag_mv withheld: DET1 was high at the start of the ramp"
-  quit
+if $?d1r_1
+    alterparam strap = 1
+    let v1 = $d1r_1 + 0.4
+    let vpw = $d1r_1 - 0.05
+    set v1s = $&v1
+    set vpws = $&vpw
+    alterparam vr0 = $v1s
+    alterparam vr1 = $v1s
+    alterparam thold = 1u
+    reset
+    delete all
+    stop when v(hi1) > 0.5
+    tran 1n 40u 0 5n uic
+* the largest ratio while VSTO is under D1 - 50 mV (elementwise: no measure that can fail)
+    let below = v(vsto) lt $vpws
+    let p1 = vecmax(v(pr1) * below)
+    let p2 = vecmax(v(pr2) * below)
+    set p1_1 = $&p1
+    set p2_1 = $&p2
+    let n = length(time)
+    if v(hi1)[n-1] > 0.5
+      let d1_lag_mv = (v(vsto)[n-1] - $d1r_1) * 1000
+      set lag_s = $&d1_lag_mv
+    end
 end
-if v(hi1)[n-1] > 0.5
-  let d1_lag_mv = (v(vsto)[n-1] - $d1r_1) * 1000
-  echo "d1_lag_mv = $&d1_lag_mv"
+if $?p1_0 & $?p1_1
+  echo "pwrup_09_d1 = $p1_0"
+  echo "pwrup_09_d2 = $p2_0"
+  echo "pwrup_12_d1 = $p1_1"
+  echo "pwrup_12_d2 = $p2_1"
+  let pwr = $p1_0
+  if $p2_0 > pwr
+    let pwr = $p2_0
+  end
+  if $p1_1 > pwr
+    let pwr = $p1_1
+  end
+  if $p2_1 > pwr
+    let pwr = $p2_1
+  end
+  echo "pwrup_ratio = $&pwr"
 else
-  echo "d1_lag_mv withheld: DET1 did not rise within 0.4 V above its rising trip at 50 mV/us"
+  echo "pwrup_ratio withheld: D1's trip was not found at one of the straps"
+end
+if $?lag_s
+  echo "d1_lag_mv = $lag_s"
+else
+  echo "d1_lag_mv withheld: D1's trip at the 1.2 V strap was not found, or DET1 did not rise within 0.4 V above it at 50 mV/us"
 end
 .endc
 .end

@@ -8,7 +8,8 @@
 * at that crossing while both outputs are at most 0.1 V(VSTO), and is closed at the next rising crossing
 * of its output through 0.9 V(VSTO) (DR1; the arming level VIN + 0.3 V can lie above D1 at 0.6 V with the
 * 0.9 V strap). t_load_us is printed only if the pass switch closed first, closed once, and is still
-* closed over the 1 us after the load closed (DR2, DR3).
+* closed over the 1 us after the load closed (DR2, DR3). pass_late_mv is VSTO when the pass switch closes less
+* D1's trip (R1); vsto_max_v, vpsc_max_v and vdev_max_v are the run's peaks (DR5, R2).
 .include spice/narkick.spice
 .include bench/ip.inc
 .param strap=0
@@ -18,7 +19,10 @@ Vfctl fctl 0 dc 1 PWL(0 1 1n 1 2n 0)
 Bdone done 0 V = (v(vsto) > 0.5) && (v(vload) > 0.9 * v(vsto)) ? 1 : 0
 * the kick: ring node n0 starts at 0 V (the operating point leaves the ring at its metastable point)
 .ic v(xdut.xring.n0)=0
-.save v(vsto) v(vin) v(vctl) v(vload) v(xdut.vpsc) v(cnt) v(done) v(l09) v(lhalf) v(rctl) v(rld)
+.save v(vsto) v(vin) v(vctl) v(vload) v(xdut.vpsc) v(cnt) v(done) v(l09) v(lhalf) v(rctl) v(rld) v(vhi) v(vlo)
+* the widest span across a device, as in the cold start: max(VPSC, VSTO) less min(VSS, VCTL, VLOAD)
+Bvhi vhi 0 V = max(v(xdut.vpsc), v(vsto))
+Bvlo vlo 0 V = min(0, min(v(vctl), v(vload)))
 .control
 set num_threads=1
 * D1's rising trip from the core's copy: its ramp from 0.6 V, the TEG at 0 V, until DET1 is high
@@ -55,6 +59,10 @@ echo "periods = $&cnt_end"
 echo "d1_v = $d1s"
 meas tran vsto_max_v max v(vsto)
 meas tran vpsc_max_v max v(xdut.vpsc)
+meas tran vhi max v(vhi)
+meas tran vlo min v(vlo)
+let vdev_max_v = vhi - vlo
+echo "vdev_max_v = $&vdev_max_v"
 if fin > 0.5
   meas tran t0 when v(vsto)=$varms rise=1
   meas tran rctl_arm find v(rctl) at=t0
@@ -71,6 +79,10 @@ if fin > 0.5
   echo "pass_closures = $&pass_closures"
   let t_pass_us = (t_pass - t0) * 1e6
   echo "t_pass_us = $&t_pass_us"
+* how late the pass switch closes on this bench's ramp: VSTO at the closure less D1's 10 nF-rate trip (R1)
+  meas tran vsto_pass find v(vsto) at=t_pass
+  let pass_late_mv = (vsto_pass - $d1s) * 1000
+  echo "pass_late_mv = $&pass_late_mv"
   let ok = (rctl_arm le 0.1) and (rld_arm le 0.1) and (t_pass lt t_load) and (pass_closures lt 1.5) and (rctl_after ge 0.9)
   if ok > 0.5
     let t_load_us = (t_load - t0) * 1e6

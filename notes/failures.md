@@ -212,7 +212,7 @@ runs of raw exploration decks (build/block/core-scratch/) and of bench/block/cor
   (build/block/core-gmin12-ss-0); at tt 27 C the trip moves by -9 mV and the drain reads 0.47 nA instead of 0.13 nA.
 - Cause: gmin adds 1 pA per volt across every junction, as large as the 0.1-10 pA currents at 0 C.
 - Fix: bench/block/core.sp sets `.options gmin=1e-14 abstol=1e-15`. Every deck that holds the core (the whole-IP
-  benches too) needs the same options; this is for the lead to carry into signoff's decks.
+  benches too) needs the same options; signoff/narkick.toml carries them ([spice] options).
 
 ### 5. One .dc sweep over two bistable detectors loses state
 - Symptom: in a free sweep of the whole core, D2 jumps high at D1's rising trip (D2 - D1 = 0) or D1 drops at
@@ -293,7 +293,7 @@ devices used, same parameters), and bench/block/core.sp in build/block/core2-<co
 - Cause: at fs 0 C the PMOS zero-Vgs leak (0.85 pA) exceeds I_z (about 1 pA), so the mirror no longer mirrors; with
   regular PMOS the mirror gate node P sits on large Cgs to VSTO and follows VSTO up a ramp, so the mirror turns off
   and Z loses its pull-up.
-- Fix: back to the brief's MZ (zero-Vgs nfet_01v8_lvt, gate = source = body = Z): no bias node, Z coupled to VSTO.
+- Fix: back to the first cut's MZ (zero-Vgs nfet_01v8_lvt, gate = source = body = Z): no bias node, Z coupled to VSTO.
 
 ### 15. R-domain inverters and the cross-coupled level shifter
 - Symptom: inverters powered from VSTO to R dumped PMOS-LVT leakage into R (0.6 nA per device at fs 70 C against I_b
