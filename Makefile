@@ -1,6 +1,8 @@
 # narkick: netlists, benches and the sign-off run.
 #   make            netlists, then the typical cold start (signoff sim ... coldstart --corner tt)
-#   make test       what CI runs: everything built, `signoff run signoff/narkick.toml`, the pending list, the time
+#   make test       what CI runs: everything built, `signoff run` on signoff/core.toml and signoff/narkick.toml,
+#                   the pending list, the time
+#   make layout     the core's layout (layout/core.tcl in Magic) -> build/layout/core.gds
 #   make block B=ring CORNER=tt TEMP=27 VDD=0.3 [WITH="ring"]   one block bench (bench/block/B.sp) in its own run folder
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
@@ -11,15 +13,21 @@ CORNER ?= tt
 TEMP ?= 27
 VDD ?= 0.3
 
-.PHONY: all netlist block test clean
+.PHONY: all netlist block test clean layout
 
-# CI: every netlist, the whole sign-off run, the pending list and the run's time (DR13). The verdict is
-# signoff's last line; `signoff run` exits non-zero on FAIL or ERROR, and so does this target.
-test: netlist
-	@start=$$(date +%s); \
-	signoff run signoff/narkick.toml; rc=$$?; \
-	echo; echo "== signoff/pending (rows and parts not met or not built yet)"; cat signoff/pending; \
-	echo; echo "CI time: $$(( $$(date +%s) - start )) s for signoff run signoff/narkick.toml"; \
+# CI: every netlist and the core's layout, the whole sign-off run of each configuration (the drawn core alone,
+# then the whole IP), the pending list and the run's time (DR13). The verdict is signoff's last line; `signoff
+# run` exits non-zero on FAIL or ERROR, and so does this target (it runs both before it fails).
+CONFIGS := signoff/core.toml signoff/narkick.toml
+test: netlist layout
+	@start=$$(date +%s); rc=0; \
+	for c in $(CONFIGS); do \
+	  t0=$$(date +%s); echo "== signoff run $$c"; \
+	  signoff run $$c || rc=1; \
+	  echo "time: $$(( $$(date +%s) - t0 )) s for signoff run $$c"; echo; \
+	done; \
+	echo "== signoff/pending (rows and parts not met or not built yet)"; cat signoff/pending; \
+	echo; echo "CI time: $$(( $$(date +%s) - start )) s for signoff run on $(CONFIGS)"; \
 	exit $$rc
 
 all: netlist
@@ -43,5 +51,18 @@ block: build/netlist/$(B).spice $(WITH:%=build/netlist/%.spice)
 	cd $$d && ngspice -b $(CURDIR)/bench/block/$(B).sp > run.log 2>&1; rc=$$?; \
 	grep -E '^[a-z_0-9]+ *= ' run.log; grep -iE 'error|abort' run.log; exit $$rc
 
+# the core's layout: layout/core.tcl draws it in Magic from the kit's device cells -> build/layout/core.mag, core.gds
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/core.gds
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p build/layout; rm -f build/layout/*.mag build/layout/core.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/core.tcl </dev/null >core.log 2>&1; \
+	  test -s core.gds || { cat core.log; exit 1; }
+
 clean:
 	rm -rf build spec
+
+# the layout's picture for the README and datasheet (committed; made by layout/png.py from the built GDS)
+PYTHON_EXE ?= python3
+doc/core_layout.png: build/layout/core.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@ 900 820
