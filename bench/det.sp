@@ -108,7 +108,7 @@ echo "d1dc_09_v = $d1dc_0"
 echo "d2dc_09_v = $d2dc_0"
 echo "d1dc_12_v = $d1dc_1"
 echo "d2dc_12_v = $d2dc_1"
-if $?d2r_0 & $?d2r_1
+if $?d1r_0 & $?d2r_0 & $?d1r_1 & $?d2r_1
   let g09 = ($d2r_0 - $d1r_0) * 1000
   let g12 = ($d2r_1 - $d1r_1) * 1000
   let d21_min_mv = g09
@@ -119,9 +119,9 @@ if $?d2r_0 & $?d2r_1
   echo "d21_12_mv = $&g12"
   echo "d21_min_mv = $&d21_min_mv"
 else
-  echo "d21_min_mv withheld: D2 did not switch on its ramp at one of the straps"
+  echo "d21_min_mv withheld: D1 or D2 did not switch on its ramp at one of the straps"
 end
-if $?d1f_0 & $?d2r_0
+if $?d1f_0 & $?d1r_0 & $?d2r_0
   let hy = ($d1r_0 - $d1f_0) * 1000
   echo "hyst_d1_09_mv = $&hy"
   let hy = ($d2r_0 - $d2f_0) * 1000
@@ -129,7 +129,7 @@ if $?d1f_0 & $?d2r_0
   let gf = ($d2f_0 - $d1f_0) * 1000
   echo "d21f_09_mv = $&gf"
 end
-if $?d1f_1 & $?d2r_1
+if $?d1f_1 & $?d1r_1 & $?d2r_1
   let hy = ($d1r_1 - $d1f_1) * 1000
   echo "hyst_d1_12_mv = $&hy"
   let hy = ($d2r_1 - $d2f_1) * 1000
