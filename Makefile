@@ -35,18 +35,20 @@ all: netlist
 
 netlist: $(NETLISTS)
 
-# core is hierarchical (det1, det2, rsel); its netlist carries those subcircuits.
-build/netlist/core.spice: xschem/det1.sch xschem/det2.sch xschem/rsel.sch xschem/det1.sym xschem/det2.sym xschem/rsel.sym
+# core is hierarchical (det1, det2, rsel, dref); its netlist carries those subcircuits.
+build/netlist/core.spice: xschem/det1.sch xschem/det2.sch xschem/rsel.sch xschem/dref.sch xschem/det1.sym xschem/det2.sym xschem/rsel.sym xschem/dref.sym
 build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p build/netlist "$(HOME)/.xschem"
 	$(XSCHEM) -o build/netlist $< >build/netlist/$*.log 2>&1 || { cat build/netlist/$*.log; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist $@ has no .subckt $*"; exit 1; }
 
-# one block bench; WITH="ring" adds other cells' netlists that the bench uses.
+# one block bench; WITH="ring" adds other cells' netlists that the bench uses. The run folder's .spiceinit is
+# signoff's (ngbehavior=hsa: without it pfet_01v8_lvt conducted up to 1.74x more at fs, notes/failures.md).
 block: build/netlist/$(B).spice $(WITH:%=build/netlist/%.spice)
 	@d=build/block/$(B)-$(CORNER)-$(TEMP)-$(VDD); mkdir -p $$d; \
 	printf '* models, temperature and supply for this run (written by make block)\n.lib "%s" %s\n.temp %s\n.param vdd=%s\n' \
 	  "$(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice" $(CORNER) $(TEMP) $(VDD) > $$d/corner.spice; \
+	printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n' > $$d/.spiceinit; \
 	cat build/netlist/$(B).spice $(WITH:%=build/netlist/%.spice) > $$d/cells.spice; \
 	cd $$d && ngspice -b $(CURDIR)/bench/block/$(B).sp > run.log 2>&1; rc=$$?; \
 	grep -E '^[a-z_0-9]+ *= ' run.log; grep -iE 'error|abort' run.log; exit $$rc

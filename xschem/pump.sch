@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {pump: 5 cross-coupled (latched) stages from VIN to VSTO; flying caps 2 x 5 x 8 pF cap_mim_m3_1 (40000 um2)} -400 -700 0 0 0.4 0.4 {}
+T {pump: 5 cross-coupled (latched) stages from VIN (through RP, node PIN) to VSTO; flying caps 2 x 5 x 8 pF cap_mim_m3_1 (40000 um2)} -400 -700 0 0 0.4 0.4 {}
 T {Each stage gains about 0.6-0.65 x VCK at tt 0.3 V (parasitic gates and NMOS drop); NMOS switches in deep n-well, p-well on their source (stage input); PMOS n-well on the stage output (highest node of the stage)} -400 -640 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -600 -500 0 0 {name=p1 lab=VIN}
 C {devices/iopin.sym} -600 -470 0 0 {name=p2 lab=VSS}
@@ -24,20 +24,20 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -130 0 0 {name=l10 lab=a1}
-C {devices/lab_pin.sym} 20 -70 0 0 {name=l11 lab=VIN}
+C {devices/lab_pin.sym} 20 -70 0 0 {name=l11 lab=PIN}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l12 lab=b1}
-C {devices/lab_pin.sym} 20 -100 0 0 {name=l13 lab=VIN}
-T {input switch 48 x 5 um: only stage gain (~0.2 V) of gate drive at tt 0.3 V; wider adds gate load and loses more swing than it gains (deep n-well, p-well on VIN)} 40 -150 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 -100 0 0 {name=l13 lab=PIN}
+T {input switch 48 x 5 um: only stage gain (~0.2 V) of gate drive at tt 0.3 V; wider adds gate load and loses more swing than it gains (deep n-well, p-well on PIN)} 40 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -100 0 0 {name=MNB1 W=240 L=0.35 nf=48 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -130 0 0 {name=l14 lab=b1}
-C {devices/lab_pin.sym} 320 -70 0 0 {name=l15 lab=VIN}
+C {devices/lab_pin.sym} 320 -70 0 0 {name=l15 lab=PIN}
 C {devices/lab_pin.sym} 280 -100 0 0 {name=l16 lab=a1}
-C {devices/lab_pin.sym} 320 -100 0 0 {name=l17 lab=VIN}
-T {as MNA (deep n-well, p-well on VIN)} 340 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 100 0 0 {name=MPA1 W=60 L=0.35 nf=20 mult=1
+C {devices/lab_pin.sym} 320 -100 0 0 {name=l17 lab=PIN}
+T {as MNA (deep n-well, p-well on PIN)} 340 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 100 0 0 {name=MPA1 W=30 L=0.35 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -45,8 +45,8 @@ C {devices/lab_pin.sym} 20 70 0 0 {name=l18 lab=a1}
 C {devices/lab_pin.sym} 20 130 0 0 {name=l19 lab=o1}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l20 lab=b1}
 C {devices/lab_pin.sym} 20 100 0 0 {name=l21 lab=o1}
-T {output switch 20 x 3 um: on-current at sf 0 C vs off-leakage back from the output at fs 70 C (Vgs = 0)} 40 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 100 0 0 {name=MPB1 W=60 L=0.35 nf=20 mult=1
+T {output switch 10 x 3 um: on-current at sf 0 C vs off-leakage back from the output at fs (Vgs = 0). With the sign-off mode (ngbehavior=hsa) the PMOS is stronger than in ngspice default mode; 60 -> 42 -> 30 um gave fs 0 C 169 -> 210 -> 240 nA, fs 70 C 222 -> 594 nA (30 um), sf 0 C 357 -> 331 -> 308 nA, tt 0.3 V into 1.26 V 97 -> 103 -> 108 nA} 40 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 100 0 0 {name=MPB1 W=30 L=0.35 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -81,7 +81,7 @@ C {devices/lab_pin.sym} 1020 -70 0 0 {name=l35 lab=o1}
 C {devices/lab_pin.sym} 980 -100 0 0 {name=l36 lab=a2}
 C {devices/lab_pin.sym} 1020 -100 0 0 {name=l37 lab=o1}
 T {as MNA (deep n-well, p-well on the source)} 1040 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 100 0 0 {name=MPA2 W=60 L=0.35 nf=20 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 100 0 0 {name=MPA2 W=30 L=0.35 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -89,8 +89,8 @@ C {devices/lab_pin.sym} 720 70 0 0 {name=l38 lab=a2}
 C {devices/lab_pin.sym} 720 130 0 0 {name=l39 lab=o2}
 C {devices/lab_pin.sym} 680 100 0 0 {name=l40 lab=b2}
 C {devices/lab_pin.sym} 720 100 0 0 {name=l41 lab=o2}
-T {output switch 20 x 3 um: on-current at sf 0 C vs off-leakage back from the output at fs 70 C (Vgs = 0)} 740 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 100 0 0 {name=MPB2 W=60 L=0.35 nf=20 mult=1
+T {output switch 10 x 3 um: on-current at sf 0 C vs off-leakage back from the output at fs (Vgs = 0). With the sign-off mode (ngbehavior=hsa) the PMOS is stronger than in ngspice default mode; 60 -> 42 -> 30 um gave fs 0 C 169 -> 210 -> 240 nA, fs 70 C 222 -> 594 nA (30 um), sf 0 C 357 -> 331 -> 308 nA, tt 0.3 V into 1.26 V 97 -> 103 -> 108 nA} 740 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 100 0 0 {name=MPB2 W=30 L=0.35 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -125,7 +125,7 @@ C {devices/lab_pin.sym} 1720 -70 0 0 {name=l55 lab=o2}
 C {devices/lab_pin.sym} 1680 -100 0 0 {name=l56 lab=a3}
 C {devices/lab_pin.sym} 1720 -100 0 0 {name=l57 lab=o2}
 T {as MNA (deep n-well, p-well on the source)} 1740 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 100 0 0 {name=MPA3 W=60 L=0.35 nf=20 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 100 0 0 {name=MPA3 W=30 L=0.35 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -133,8 +133,8 @@ C {devices/lab_pin.sym} 1420 70 0 0 {name=l58 lab=a3}
 C {devices/lab_pin.sym} 1420 130 0 0 {name=l59 lab=o3}
 C {devices/lab_pin.sym} 1380 100 0 0 {name=l60 lab=b3}
 C {devices/lab_pin.sym} 1420 100 0 0 {name=l61 lab=o3}
-T {output switch 20 x 3 um: on-current at sf 0 C vs off-leakage back from the output at fs 70 C (Vgs = 0)} 1440 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 100 0 0 {name=MPB3 W=60 L=0.35 nf=20 mult=1
+T {output switch 10 x 3 um: on-current at sf 0 C vs off-leakage back from the output at fs (Vgs = 0). With the sign-off mode (ngbehavior=hsa) the PMOS is stronger than in ngspice default mode; 60 -> 42 -> 30 um gave fs 0 C 169 -> 210 -> 240 nA, fs 70 C 222 -> 594 nA (30 um), sf 0 C 357 -> 331 -> 308 nA, tt 0.3 V into 1.26 V 97 -> 103 -> 108 nA} 1440 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 100 0 0 {name=MPB3 W=30 L=0.35 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -169,7 +169,7 @@ C {devices/lab_pin.sym} 2420 -70 0 0 {name=l75 lab=o3}
 C {devices/lab_pin.sym} 2380 -100 0 0 {name=l76 lab=a4}
 C {devices/lab_pin.sym} 2420 -100 0 0 {name=l77 lab=o3}
 T {as MNA (deep n-well, p-well on the source)} 2440 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 100 0 0 {name=MPA4 W=60 L=0.35 nf=20 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 100 0 0 {name=MPA4 W=30 L=0.35 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -177,8 +177,8 @@ C {devices/lab_pin.sym} 2120 70 0 0 {name=l78 lab=a4}
 C {devices/lab_pin.sym} 2120 130 0 0 {name=l79 lab=o4}
 C {devices/lab_pin.sym} 2080 100 0 0 {name=l80 lab=b4}
 C {devices/lab_pin.sym} 2120 100 0 0 {name=l81 lab=o4}
-T {output switch 20 x 3 um: on-current at sf 0 C vs off-leakage back from the output at fs 70 C (Vgs = 0)} 2140 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 100 0 0 {name=MPB4 W=60 L=0.35 nf=20 mult=1
+T {output switch 10 x 3 um: on-current at sf 0 C vs off-leakage back from the output at fs (Vgs = 0). With the sign-off mode (ngbehavior=hsa) the PMOS is stronger than in ngspice default mode; 60 -> 42 -> 30 um gave fs 0 C 169 -> 210 -> 240 nA, fs 70 C 222 -> 594 nA (30 um), sf 0 C 357 -> 331 -> 308 nA, tt 0.3 V into 1.26 V 97 -> 103 -> 108 nA} 2140 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 100 0 0 {name=MPB4 W=30 L=0.35 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -213,7 +213,7 @@ C {devices/lab_pin.sym} 3120 -70 0 0 {name=l95 lab=o4}
 C {devices/lab_pin.sym} 3080 -100 0 0 {name=l96 lab=a5}
 C {devices/lab_pin.sym} 3120 -100 0 0 {name=l97 lab=o4}
 T {as MNA (deep n-well, p-well on the source)} 3140 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 100 0 0 {name=MPA5 W=60 L=0.35 nf=20 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 100 0 0 {name=MPA5 W=30 L=0.35 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -221,8 +221,8 @@ C {devices/lab_pin.sym} 2820 70 0 0 {name=l98 lab=a5}
 C {devices/lab_pin.sym} 2820 130 0 0 {name=l99 lab=VSTO}
 C {devices/lab_pin.sym} 2780 100 0 0 {name=l100 lab=b5}
 C {devices/lab_pin.sym} 2820 100 0 0 {name=l101 lab=VSTO}
-T {output switch 20 x 3 um: on-current at sf 0 C vs off-leakage back from the output at fs 70 C (Vgs = 0)} 2840 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3100 100 0 0 {name=MPB5 W=60 L=0.35 nf=20 mult=1
+T {output switch 10 x 3 um: on-current at sf 0 C vs off-leakage back from the output at fs (Vgs = 0). With the sign-off mode (ngbehavior=hsa) the PMOS is stronger than in ngspice default mode; 60 -> 42 -> 30 um gave fs 0 C 169 -> 210 -> 240 nA, fs 70 C 222 -> 594 nA (30 um), sf 0 C 357 -> 331 -> 308 nA, tt 0.3 V into 1.26 V 97 -> 103 -> 108 nA} 2840 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3100 100 0 0 {name=MPB5 W=30 L=0.35 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -231,3 +231,8 @@ C {devices/lab_pin.sym} 3120 130 0 0 {name=l103 lab=VSTO}
 C {devices/lab_pin.sym} 3080 100 0 0 {name=l104 lab=a5}
 C {devices/lab_pin.sym} 3120 100 0 0 {name=l105 lab=VSTO}
 T {as MPA} 3140 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -300 -100 0 0 {name=RP L=96.25 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -300 -130 0 0 {name=l200 lab=VIN}
+C {devices/lab_pin.sym} -300 -70 0 0 {name=l201 lab=PIN}
+C {devices/lab_pin.sym} -320 -100 0 0 {name=l202 lab=VSS}
+T {RP 550 kOhm (xhigh_po 0.35 x 96.25 um): the pump's only DC input. The flying caps pass no DC, so the output current is the current through RP, (VIN - PIN)/RP. At 0.6 V the pump pulls PIN below VSS (about -1.0 V on average, -1.5 V at least) and the output into 1.0 V stays at 2.3-2.5 uA (46-50 mV/us on 50 pF) at tt 27 C and fs 0 C; at 0.3-0.4 V PIN sits 70-170 mV under VIN. Scan (sign-off mode): 400 kOhm gave 3.2-3.8 uA at 0.6 V; 550 kOhm costs 5 nA into 1.26 V at tt 0.3 V (102 nA) and 8 nA at fs 0 C 0.4 V} -260 -120 0 0 0.15 0.15 {}

@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {ring: 9-stage inverter ring on VIN (0.25-0.6 V) + two tapered buffer chains -> CK, CKB (complementary)} -400 -700 0 0 0.4 0.4 {}
+T {ring: 9-stage NMOS-starved inverter ring on VIN (0.25-0.6 V) + two tapered buffer chains -> CK, CKB (complementary)} -400 -700 0 0 0.4 0.4 {}
 T {Ring devices NMOS-heavy (15 um N : 1 um P at L 0.35): pfet_01v8_lvt at fs conducts 15-20 nA/um at Vgs = 0 (0.4 V, 0-70 C), nfet_01v8_lvt gives 5.6 nA/um at fs 0 C; the N:P ratio keeps the low level at fs 70 C and sets K = f(tt 0.3)/f(sf 0 C 0.4) near 1.5} -400 -640 0 0 0.25 0.25 {}
-T {9 stages (not 5): a ring half period must cover the buffers' FO3 edges at tt 0.3 V (NMOS 2.5 nA/um), else CK does not reach its rails} -400 -610 0 0 0.25 0.25 {}
+T {9 stages (not 5): a ring half period must cover the buffers' FO3 edges at tt 0.3 V (NMOS 2.5 nA/um), else CK does not reach its rails. Each pull-down is starved by MS<k> (gate NB, held near 0.4 V by RB and MNB above VIN = 0.4 V): the clock no longer grows exponentially with VIN (6.3 MHz at ff 70 C 0.6 V, where the unstarved ring ran tens of MHz), and the slower ring at fs leaves the buffers' slow NMOS edges more of each half period} -400 -610 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -600 -500 0 0 {name=p1 lab=VIN}
 C {devices/iopin.sym} -600 -470 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -600 -440 0 0 {name=p3 lab=HALT}
@@ -26,10 +26,10 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -180 0 0 {name=l10 lab=n1}
-C {devices/lab_pin.sym} 20 -120 0 0 {name=l11 lab=VSS}
+C {devices/lab_pin.sym} 20 -120 0 0 {name=l11 lab=s0}
 C {devices/lab_pin.sym} -20 -150 0 0 {name=l12 lab=n0}
 C {devices/lab_pin.sym} 20 -150 0 0 {name=l13 lab=VSS}
-T {ring pull-down 3 x 5 um fingers (5 um fingers give 2x/um): weak device at 0.3 V} 40 -200 0 0 0.2 0.2 {}
+T {ring pull-down switch 3 x 5 um fingers (5 um fingers give 2x/um): weak device at 0.3 V; source on its starving device} 40 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 -300 0 0 {name=MP1 W=1 L=0.35 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -44,10 +44,10 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 340 -180 0 0 {name=l18 lab=n2}
-C {devices/lab_pin.sym} 340 -120 0 0 {name=l19 lab=VSS}
+C {devices/lab_pin.sym} 340 -120 0 0 {name=l19 lab=s1}
 C {devices/lab_pin.sym} 300 -150 0 0 {name=l20 lab=n1}
 C {devices/lab_pin.sym} 340 -150 0 0 {name=l21 lab=VSS}
-T {ring pull-down 3 x 5 um fingers (5 um fingers give 2x/um): weak device at 0.3 V} 360 -200 0 0 0.2 0.2 {}
+T {ring pull-down switch 3 x 5 um fingers (5 um fingers give 2x/um): weak device at 0.3 V; source on its starving device} 360 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 -300 0 0 {name=MP2 W=1 L=0.35 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -62,10 +62,10 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 660 -180 0 0 {name=l26 lab=n3}
-C {devices/lab_pin.sym} 660 -120 0 0 {name=l27 lab=VSS}
+C {devices/lab_pin.sym} 660 -120 0 0 {name=l27 lab=s2}
 C {devices/lab_pin.sym} 620 -150 0 0 {name=l28 lab=n2}
 C {devices/lab_pin.sym} 660 -150 0 0 {name=l29 lab=VSS}
-T {ring pull-down 3 x 5 um fingers (5 um fingers give 2x/um): weak device at 0.3 V} 680 -200 0 0 0.2 0.2 {}
+T {ring pull-down switch 3 x 5 um fingers (5 um fingers give 2x/um): weak device at 0.3 V; source on its starving device} 680 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 -300 0 0 {name=MP3 W=1 L=0.35 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -80,10 +80,10 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 980 -180 0 0 {name=l34 lab=n4}
-C {devices/lab_pin.sym} 980 -120 0 0 {name=l35 lab=VSS}
+C {devices/lab_pin.sym} 980 -120 0 0 {name=l35 lab=s3}
 C {devices/lab_pin.sym} 940 -150 0 0 {name=l36 lab=n3}
 C {devices/lab_pin.sym} 980 -150 0 0 {name=l37 lab=VSS}
-T {ring pull-down 3 x 5 um fingers (5 um fingers give 2x/um): weak device at 0.3 V} 1000 -200 0 0 0.2 0.2 {}
+T {ring pull-down switch 3 x 5 um fingers (5 um fingers give 2x/um): weak device at 0.3 V; source on its starving device} 1000 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 -300 0 0 {name=MP4 W=1 L=0.35 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -98,10 +98,10 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -180 0 0 {name=l42 lab=n5}
-C {devices/lab_pin.sym} 1300 -120 0 0 {name=l43 lab=VSS}
+C {devices/lab_pin.sym} 1300 -120 0 0 {name=l43 lab=s4}
 C {devices/lab_pin.sym} 1260 -150 0 0 {name=l44 lab=n4}
 C {devices/lab_pin.sym} 1300 -150 0 0 {name=l45 lab=VSS}
-T {ring pull-down 3 x 5 um fingers (5 um fingers give 2x/um): weak device at 0.3 V} 1320 -200 0 0 0.2 0.2 {}
+T {ring pull-down switch 3 x 5 um fingers (5 um fingers give 2x/um): weak device at 0.3 V; source on its starving device} 1320 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -300 0 0 {name=MP5 W=1 L=0.35 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -116,10 +116,10 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -180 0 0 {name=l50 lab=n6}
-C {devices/lab_pin.sym} 1620 -120 0 0 {name=l51 lab=VSS}
+C {devices/lab_pin.sym} 1620 -120 0 0 {name=l51 lab=s5}
 C {devices/lab_pin.sym} 1580 -150 0 0 {name=l52 lab=n5}
 C {devices/lab_pin.sym} 1620 -150 0 0 {name=l53 lab=VSS}
-T {ring pull-down 3 x 5 um fingers (5 um fingers give 2x/um): weak device at 0.3 V} 1640 -200 0 0 0.2 0.2 {}
+T {ring pull-down switch 3 x 5 um fingers (5 um fingers give 2x/um): weak device at 0.3 V; source on its starving device} 1640 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 -300 0 0 {name=MP6 W=1 L=0.35 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -134,10 +134,10 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1940 -180 0 0 {name=l58 lab=n7}
-C {devices/lab_pin.sym} 1940 -120 0 0 {name=l59 lab=VSS}
+C {devices/lab_pin.sym} 1940 -120 0 0 {name=l59 lab=s6}
 C {devices/lab_pin.sym} 1900 -150 0 0 {name=l60 lab=n6}
 C {devices/lab_pin.sym} 1940 -150 0 0 {name=l61 lab=VSS}
-T {ring pull-down 3 x 5 um fingers (5 um fingers give 2x/um): weak device at 0.3 V} 1960 -200 0 0 0.2 0.2 {}
+T {ring pull-down switch 3 x 5 um fingers (5 um fingers give 2x/um): weak device at 0.3 V; source on its starving device} 1960 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 -300 0 0 {name=MP7 W=1 L=0.35 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -152,10 +152,10 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2260 -180 0 0 {name=l66 lab=n8}
-C {devices/lab_pin.sym} 2260 -120 0 0 {name=l67 lab=VSS}
+C {devices/lab_pin.sym} 2260 -120 0 0 {name=l67 lab=s7}
 C {devices/lab_pin.sym} 2220 -150 0 0 {name=l68 lab=n7}
 C {devices/lab_pin.sym} 2260 -150 0 0 {name=l69 lab=VSS}
-T {ring pull-down 3 x 5 um fingers (5 um fingers give 2x/um): weak device at 0.3 V} 2280 -200 0 0 0.2 0.2 {}
+T {ring pull-down switch 3 x 5 um fingers (5 um fingers give 2x/um): weak device at 0.3 V; source on its starving device} 2280 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2560 -300 0 0 {name=MP8 W=1 L=0.35 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -170,10 +170,10 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2580 -180 0 0 {name=l74 lab=n0}
-C {devices/lab_pin.sym} 2580 -120 0 0 {name=l75 lab=VSS}
+C {devices/lab_pin.sym} 2580 -120 0 0 {name=l75 lab=s8}
 C {devices/lab_pin.sym} 2540 -150 0 0 {name=l76 lab=n8}
 C {devices/lab_pin.sym} 2580 -150 0 0 {name=l77 lab=VSS}
-T {ring pull-down 3 x 5 um fingers (5 um fingers give 2x/um): weak device at 0.3 V} 2600 -200 0 0 0.2 0.2 {}
+T {ring pull-down switch 3 x 5 um fingers (5 um fingers give 2x/um): weak device at 0.3 V; source on its starving device} 2600 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 -150 0 0 {name=MH W=2 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -290,7 +290,7 @@ C {devices/lab_pin.sym} -80 970 0 0 {name=l126 lab=b1}
 C {devices/lab_pin.sym} -80 1030 0 0 {name=l127 lab=VSS}
 C {devices/lab_pin.sym} -120 1000 0 0 {name=l128 lab=n1}
 C {devices/lab_pin.sym} -80 1000 0 0 {name=l129 lab=VSS}
-T {interpolator half from n1: n1 lags, n8 leads NOT n0 by one stage, so b1 = n0 aligned with a1 = NOT n0} -60 950 0 0 0.2 0.2 {}
+T {interpolator half from n1: n1 lags, n8 leads NOT n0 by one stage, so b1 = n0 aligned with a1 = NOT n0. Where n1 and n8 differ the 1 um PMOS beats the 10 um NMOS at every corner but sf, so b1 acts as NAND(n1, n8): CK is high 61-71 % of the period and both phases are high 8-24 % of it (tt 0.3 V, fs 0 C); the pump loses less to that than to a skew or to any both-low time (a 2-ring anti-phase clock with < 1 % overlap gave no more current)} -60 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 850 0 0 {name=MPb11 W=1 L=0.35 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -308,7 +308,7 @@ C {devices/lab_pin.sym} 120 970 0 0 {name=l134 lab=b1}
 C {devices/lab_pin.sym} 120 1030 0 0 {name=l135 lab=VSS}
 C {devices/lab_pin.sym} 80 1000 0 0 {name=l136 lab=n8}
 C {devices/lab_pin.sym} 120 1000 0 0 {name=l137 lab=VSS}
-T {interpolator half from n8: n1 lags, n8 leads NOT n0 by one stage, so b1 = n0 aligned with a1 = NOT n0} 140 950 0 0 0.2 0.2 {}
+T {interpolator half from n8: as the half from n1} 140 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 850 0 0 {name=MPb2 W=6 L=0.35 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -382,3 +382,98 @@ C {devices/lab_pin.sym} 1660 1000 0 0 {name=l168 lab=b4}
 C {devices/lab_pin.sym} 1700 1000 0 0 {name=l169 lab=VSS}
 T {final driver: N sinks N_pump x Iout (~1.5 uA) at fs 0 C 0.4 V (6 nA/um at 10 um fingers), P sources it at sf 0 C (40 nA/um); ratio keeps CK low within 0.1 V at fs 70 C} 1720 950 0 0 0.2 0.2 {}
 T {CK and CKB are complementary and cross near mid-swing; no non-overlap: in a cross-coupled pump both-low lets the PMOS of a stage conduct back from its output, and both-high lets the NMOS conduct back to its input, so any gap in either sense is loss; the switches are timed by their own flying nodes} -400 1150 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -50 0 0 {name=MS0 W=45 L=0.35 nf=9 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 -80 0 0 {name=l300 lab=s0}
+C {devices/lab_pin.sym} 20 -20 0 0 {name=l301 lab=VSS}
+C {devices/lab_pin.sym} -20 -50 0 0 {name=l302 lab=NB}
+C {devices/lab_pin.sym} 20 -50 0 0 {name=l303 lab=VSS}
+T {starving device 9 x 5 um (3x the switch, so the stack costs little at 0.3 V), gate on NB: NB is 20-30 mV under VIN up to 0.4 V and stays near 0.4 V above it, bounding the fall current} 40 -30 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 -50 0 0 {name=MS1 W=45 L=0.35 nf=9 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 340 -80 0 0 {name=l304 lab=s1}
+C {devices/lab_pin.sym} 340 -20 0 0 {name=l305 lab=VSS}
+C {devices/lab_pin.sym} 300 -50 0 0 {name=l306 lab=NB}
+C {devices/lab_pin.sym} 340 -50 0 0 {name=l307 lab=VSS}
+T {starving device 9 x 5 um (3x the switch, so the stack costs little at 0.3 V), gate on NB: NB is 20-30 mV under VIN up to 0.4 V and stays near 0.4 V above it, bounding the fall current} 360 -30 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 -50 0 0 {name=MS2 W=45 L=0.35 nf=9 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 660 -80 0 0 {name=l308 lab=s2}
+C {devices/lab_pin.sym} 660 -20 0 0 {name=l309 lab=VSS}
+C {devices/lab_pin.sym} 620 -50 0 0 {name=l310 lab=NB}
+C {devices/lab_pin.sym} 660 -50 0 0 {name=l311 lab=VSS}
+T {starving device 9 x 5 um (3x the switch, so the stack costs little at 0.3 V), gate on NB: NB is 20-30 mV under VIN up to 0.4 V and stays near 0.4 V above it, bounding the fall current} 680 -30 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 -50 0 0 {name=MS3 W=45 L=0.35 nf=9 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 980 -80 0 0 {name=l312 lab=s3}
+C {devices/lab_pin.sym} 980 -20 0 0 {name=l313 lab=VSS}
+C {devices/lab_pin.sym} 940 -50 0 0 {name=l314 lab=NB}
+C {devices/lab_pin.sym} 980 -50 0 0 {name=l315 lab=VSS}
+T {starving device 9 x 5 um (3x the switch, so the stack costs little at 0.3 V), gate on NB: NB is 20-30 mV under VIN up to 0.4 V and stays near 0.4 V above it, bounding the fall current} 1000 -30 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 -50 0 0 {name=MS4 W=45 L=0.35 nf=9 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1300 -80 0 0 {name=l316 lab=s4}
+C {devices/lab_pin.sym} 1300 -20 0 0 {name=l317 lab=VSS}
+C {devices/lab_pin.sym} 1260 -50 0 0 {name=l318 lab=NB}
+C {devices/lab_pin.sym} 1300 -50 0 0 {name=l319 lab=VSS}
+T {starving device 9 x 5 um (3x the switch, so the stack costs little at 0.3 V), gate on NB: NB is 20-30 mV under VIN up to 0.4 V and stays near 0.4 V above it, bounding the fall current} 1320 -30 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -50 0 0 {name=MS5 W=45 L=0.35 nf=9 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -80 0 0 {name=l320 lab=s5}
+C {devices/lab_pin.sym} 1620 -20 0 0 {name=l321 lab=VSS}
+C {devices/lab_pin.sym} 1580 -50 0 0 {name=l322 lab=NB}
+C {devices/lab_pin.sym} 1620 -50 0 0 {name=l323 lab=VSS}
+T {starving device 9 x 5 um (3x the switch, so the stack costs little at 0.3 V), gate on NB: NB is 20-30 mV under VIN up to 0.4 V and stays near 0.4 V above it, bounding the fall current} 1640 -30 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1920 -50 0 0 {name=MS6 W=45 L=0.35 nf=9 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1940 -80 0 0 {name=l324 lab=s6}
+C {devices/lab_pin.sym} 1940 -20 0 0 {name=l325 lab=VSS}
+C {devices/lab_pin.sym} 1900 -50 0 0 {name=l326 lab=NB}
+C {devices/lab_pin.sym} 1940 -50 0 0 {name=l327 lab=VSS}
+T {starving device 9 x 5 um (3x the switch, so the stack costs little at 0.3 V), gate on NB: NB is 20-30 mV under VIN up to 0.4 V and stays near 0.4 V above it, bounding the fall current} 1960 -30 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2240 -50 0 0 {name=MS7 W=45 L=0.35 nf=9 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2260 -80 0 0 {name=l328 lab=s7}
+C {devices/lab_pin.sym} 2260 -20 0 0 {name=l329 lab=VSS}
+C {devices/lab_pin.sym} 2220 -50 0 0 {name=l330 lab=NB}
+C {devices/lab_pin.sym} 2260 -50 0 0 {name=l331 lab=VSS}
+T {starving device 9 x 5 um (3x the switch, so the stack costs little at 0.3 V), gate on NB: NB is 20-30 mV under VIN up to 0.4 V and stays near 0.4 V above it, bounding the fall current} 2280 -30 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2560 -50 0 0 {name=MS8 W=45 L=0.35 nf=9 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2580 -80 0 0 {name=l332 lab=s8}
+C {devices/lab_pin.sym} 2580 -20 0 0 {name=l333 lab=VSS}
+C {devices/lab_pin.sym} 2540 -50 0 0 {name=l334 lab=NB}
+C {devices/lab_pin.sym} 2580 -50 0 0 {name=l335 lab=VSS}
+T {starving device 9 x 5 um (3x the switch, so the stack costs little at 0.3 V), gate on NB: NB is 20-30 mV under VIN up to 0.4 V and stays near 0.4 V above it, bounding the fall current} 2600 -30 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -600 100 0 0 {name=RB L=175 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -600 70 0 0 {name=l336 lab=VIN}
+C {devices/lab_pin.sym} -600 130 0 0 {name=l337 lab=NB}
+C {devices/lab_pin.sym} -620 100 0 0 {name=l338 lab=VSS}
+T {RB 1 MOhm (xhigh_po 0.35 x 175 um, 2 kOhm/sq): NB = VIN - RB x I(MNB); a few nA at 0.3 V (NB a few mV to 20 mV under VIN), 0.2-0.5 uA at 0.6 V} -560 90 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 250 0 0 {name=MNB W=10 L=0.35 nf=5 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -580 220 0 0 {name=l339 lab=NB}
+C {devices/lab_pin.sym} -580 280 0 0 {name=l340 lab=VSS}
+C {devices/lab_pin.sym} -620 250 0 0 {name=l341 lab=NB}
+C {devices/lab_pin.sym} -580 250 0 0 {name=l342 lab=VSS}
+T {MNB: diode clamp of NB, the same device as the starving NMOS, so NB sits lower at fast-N corners. 5 x 2 um, from a scan of 2-20 um: the clamp falls ~2 mV/K, and at fs 70 C 0.4 V each stage must still beat its 1 um PMOS leak (153 nA at L 0.35); 20 um put NB at 0.29 V there and the ring stopped (signoff pump, fs 70 C). 10 um: f at ff 70 C 0.6 V 6.3 MHz (4 um: 10 MHz), ring runs at fs 70 C 0.4 V (2.6 MHz)} -560 240 0 0 0.15 0.15 {}
