@@ -73,12 +73,12 @@ end
 let hold_periods = th / tper
 echo "hold_periods = $&hold_periods"
 let tr = t_on + 2u
-let tend = tr + 3 * th + 0.4u
+let tend = tr + 3 * th + 0.4u + 2 * tper
 set tpers = $&tper
 set ths = $&th
 set trs = $&tr
 set tends = $&tend
-* the three holds, from below
+* the three holds, from below (the run goes 2 periods past the last hold, so that its end lies inside the data)
 alterparam th = $ths
 alterparam tr = $trs
 alterparam h2 = $h2s

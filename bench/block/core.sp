@@ -1,264 +1,259 @@
-core bench: D1/D2 trips at both straps (.dc up and down), hysteresis, drain at D1 - 20 mV, lag, power-up state, strap draw
-* Run: make -C /work/main block B=core CORNER=tt TEMP=27 VDD=0.3   (VDD plays no part: the core runs from VSTO alone)
-* Mismatch: CORNER=tt_mm (ss_mm ...) with "set rndseed=N" in the run folder's .spiceinit (read before the netlist is parsed).
+core bench: D1/D2 trips (slow ramps) at both straps, falling trips, hysteresis, drain at D1 - 20 mV, lag, early firing, power-up, STRAP draw, deciding-node currents
+* Run: make -C /work/main block B=core CORNER=ss TEMP=0 VDD=0.4   (VDD plays no part: the core runs from VSTO alone)
+*
+* Every transient starts from every node at 0 V (uic) and brings VSTO up at 50 mV/us (the fastest 50 pF slope) or 5 mV/us.
+* Trips are taken where DET crosses V(VSTO)/2 on ramps at 0.03 mV/us (300 nA into 10 nF), as in bench/det.sp; .dc is not
+* used (two bistable detectors land in either state in a .dc sweep). Printed:
+*   d1_09_v d2_09_v d1_12_v d2_12_v      rising trips, 0.03 mV/us from a 20 us hold at 0.6 V
+*   d1f_09_v ... d2f_12_v                falling trips, 0.03 mV/us down from a 200 us hold at 1.45 V
+*   d21_min_mv hyst_min_mv d21f_min_mv   D2 - D1, the smallest hysteresis, D2's falling trip less D1's
+*   i_core_09_na i_core_12_na            mean current from VSTO over the last 200 us of a 1 ms hold at D1 - 20 mV
+*   det_hold_09_v det_hold_12_v          highest DET1, DET2 in that hold (0 unless the detector fired during the hold)
+*   (the currents of the deciding nodes are not printed yet: read them from an operating point of the hold)
+*   d1_lag_mv                            VSTO where DET1 reaches 0.9 V(VSTO) on the 50 mV/us ramp from 0 V, less d1_12_v
+*   d1_early_mv                          VSTO where DET1 first crosses V(VSTO)/2 on a 5 mV/us ramp from 0 V, less d1_12_v
+*   pwrup_ratio                          highest DET/VSTO while 0.2 V < VSTO < D1 - 50 mV on the 50 and 5 mV/us ramps (1.2 V strap)
+*   i_strap_na i_vsto_strap_na           STRAP at V(VSTO)/2 through 1 kOhm, VSTO held at 0.7 V and 1.45 V: the largest current
+*                                        into STRAP and the largest change of the VSTO current against STRAP at VSS (DR15)
 .include corner.spice
 .include cells.spice
-
-* strap: 0 ties STRAP to VSS, 1 to VSTO (initial value; the control block measures both straps)
-.param strap=1
-
-* gmin: ngspice's default 1e-12 S across every junction is 1 pA per volt, as large as MT's off-current at
-* 0 C; 1e-14 S keeps that error under 1 %. abstol: the default 1 pA is the size of the currents
-* here at 0 C; 1 fA lets Newton converge to the real state (with 1 pA, .dc sweeps lost state).
-.options gmin=1e-14 abstol=1e-15
-
-* VSTO from a source through 10 ohm; .dc sweeps Vsto, the transients use its PWL (set by alter below)
-Vsto vsrc 0 dc 0 pwl(0 0 1 0)
-Rsrc vsrc vsto 10
-
-* STRAP through 1 kOhm to VSS (0.9 V trips) or to VSTO (1.2 V trips); the unused resistor is 1e15 ohm
-Rslo strap 0 {strap > 0.5 ? 1e15 : 1e3}
-Rshi strap vsto {strap > 0.5 ? 1e3 : 1e15}
-
-* DET loads: the switch block's gates (NAND input and level shifter), estimated 5 fF each
-Cd1 det1 0 5f
-Cd2 det2 0 5f
-* STRAP drive for the strap-draw check: a source through 1 kOhm, open (1e15 ohm) except in that check
-Vstr strp 0 0
-Rstr strp strap 1e15
-* Loop-opening resistors: 1e15 ohm (free); set to 1 ohm to hold one DET at VSS while the other detector
-* is swept, so that the held detector has no hysteresis loop and cannot snap during the other's sweep
-Rf1 det1 0 1e15
-Rf2 det2 0 1e15
-
-* VSTO/2, the logic threshold at which DET crossings are taken (bench only)
-Bhalf half 0 V=0.5*v(vsto)
-
-Xcore vsto 0 strap det1 det2 core
-
+.options gmin=1e-15 abstol=1e-15 method=gear
+.param strap=0
+.param vr0=0.6 vr1=1.45 slew=30 thold=20u rup=50k
+.param t1={vr0 / rup}
+Vsto vsto 0 dc 0 PWL(0 0 {t1} {vr0} {t1 + thold} {vr0} {t1 + thold + abs(vr1 - vr0) / slew} {vr1})
+xcore vsto 0 strap det1 det2 core
+Rsth strap vsto {1k + (1 - strap) * 1T}
+Rstl strap 0 {1k + strap * 1T}
+* STRAP at V(VSTO)/2 for the strap-draw check only (1e15 ohm otherwise)
+Bsh shalf 0 V = 0.5 * v(vsto)
+Vsh shalf2 shalf 0
+Rsh shalf2 strap 1e15
+Bhalf lhalf 0 V = 0.5 * v(vsto)
+Bhi2 hi2 0 V = v(det2) > 0.9 * v(vsto) ? 1 : 0
+Bhi1 hi1 0 V = v(det1) > 0.9 * v(vsto) ? 1 : 0
+Blo1 lo1 0 V = (time > {t1 + thold}) && (v(det1) < 0.1 * v(vsto)) ? 1 : 0
+Bpr1 pr1 0 V = v(vsto) > 0.2 ? v(det1) / v(vsto) : 0
+Bpr2 pr2 0 V = v(vsto) > 0.2 ? v(det2) / v(vsto) : 0
+.save v(vsto) v(det1) v(det2) v(lhalf) v(hi1) v(hi2) v(lo1) v(pr1) v(pr2) i(vsto) i(vsh)
 .control
 set num_threads=1
-save vsto half det1 det2 vsto#branch
-* Every measured figure is copied at once into a control variable (a later analysis opens a new plot); each
-* is preset to -1 in its plot, so a measure that fails shows as -1 and never as an older value.
-
-* ===================== static trips: .dc sweeps, 0.5 mV steps, state kept point to point =====================
-* ---- 0.9 V strap ----
-alter rslo=1e3
-alter rshi=1e15
-alter rf1=1e15
-alter rf2=1
-dc Vsto 0 1.5 0.0005
-let d1r_09 = -1
-meas dc d1r_09 when v(det1)=v(half) rise=1
-set d1r_09 = "$&d1r_09"
-dc Vsto 1.5 0 -0.0005
-let d1f_09 = -1
-meas dc d1f_09 when v(det1)=v(half) fall=1
-set d1f_09 = "$&d1f_09"
-alter rf1=1
-alter rf2=1e15
-dc Vsto 0 1.5 0.0005
-let d2r_09 = -1
-meas dc d2r_09 when v(det2)=v(half) rise=1
-set d2r_09 = "$&d2r_09"
-dc Vsto 1.5 0 -0.0005
-let d2f_09 = -1
-meas dc d2f_09 when v(det2)=v(half) fall=1
-set d2f_09 = "$&d2f_09"
-* free core: the first detector to snap in each direction must match its loop-held sweep (state kept)
-alter rf1=1e15
-alter rf2=1e15
-dc Vsto 0 1.5 0.0005
-let c1r_09 = -1
-meas dc c1r_09 when v(det1)=v(half) rise=1
-set c1r_09 = "$&c1r_09"
-dc Vsto 1.5 0 -0.0005
-let c2f_09 = -1
-meas dc c2f_09 when v(det2)=v(half) fall=1
-set c2f_09 = "$&c2f_09"
-* ---- 1.2 V strap ----
-alter rslo=1e15
-alter rshi=1e3
-alter rf1=1e15
-alter rf2=1
-dc Vsto 0 1.5 0.0005
-let d1r_12 = -1
-meas dc d1r_12 when v(det1)=v(half) rise=1
-set d1r_12 = "$&d1r_12"
-dc Vsto 1.5 0 -0.0005
-let d1f_12 = -1
-meas dc d1f_12 when v(det1)=v(half) fall=1
-set d1f_12 = "$&d1f_12"
-alter rf1=1
-alter rf2=1e15
-dc Vsto 0 1.5 0.0005
-let d2r_12 = -1
-meas dc d2r_12 when v(det2)=v(half) rise=1
-set d2r_12 = "$&d2r_12"
-dc Vsto 1.5 0 -0.0005
-let d2f_12 = -1
-meas dc d2f_12 when v(det2)=v(half) fall=1
-set d2f_12 = "$&d2f_12"
-alter rf1=1e15
-alter rf2=1e15
-dc Vsto 0 1.5 0.0005
-let c1r_12 = -1
-meas dc c1r_12 when v(det1)=v(half) rise=1
-set c1r_12 = "$&c1r_12"
-dc Vsto 1.5 0 -0.0005
-let c2f_12 = -1
-meas dc c2f_12 when v(det2)=v(half) fall=1
-set c2f_12 = "$&c2f_12"
-
-* ===================== drain: transient hold at D1 - 20 mV approached from below =====================
-* ramp 0 -> D1 - 20 mV in 100 us, hold 1 ms; mean current over the last 200 us (after 800 us of settling)
-alter rslo=1e3
-alter rshi=1e15
-let vh = $d1r_09 - 0.02
-alter @vsto[pwl] = [ 0 0 100u $&vh 1100u $&vh ]
-tran 0.5u 1100u
-let iq_09 = 1
-meas tran iq_09 avg vsto#branch from=900u to=1100u
-set iq_09 = "$&iq_09"
-let q1_09 = -1
-meas tran q1_09 max v(det1) from=900u to=1100u
-set q1_09 = "$&q1_09"
-let q2_09 = -1
-meas tran q2_09 max v(det2) from=900u to=1100u
-set q2_09 = "$&q2_09"
-alter rslo=1e15
-alter rshi=1e3
-let vh = $d1r_12 - 0.02
-alter @vsto[pwl] = [ 0 0 100u $&vh 1100u $&vh ]
-tran 0.5u 1100u
-let iq_12 = 1
-meas tran iq_12 avg vsto#branch from=900u to=1100u
-set iq_12 = "$&iq_12"
-let q1_12 = -1
-meas tran q1_12 max v(det1) from=900u to=1100u
-set q1_12 = "$&q1_12"
-let q2_12 = -1
-meas tran q2_12 max v(det2) from=900u to=1100u
-set q2_12 = "$&q2_12"
-
-* ===================== lag and power-up: VSTO ramps 0 -> 1.45 V at the 1.2 V strap (the cold-start strap) =====================
-* 50 mV/us, the fastest 50 pF slew (1.45 V at 29 us, held to 60 us)
-alter @vsto[pwl] = [ 0 0 29u 1.45 60u 1.45 ]
-tran 10n 60u
-let vf = -1
-meas tran vf find v(vsto) when v(det1)=v(half) rise=1
-set vf = "$&vf"
-let pu1f = -1
-meas tran pu1f max v(det1) from=0 to=10u
-set pu1f = "$&pu1f"
-let pu2f = -1
-meas tran pu2f max v(det2) from=0 to=10u
-set pu2f = "$&pu2f"
-* 0.5 mV/us, the 10 nF rate (1.45 V at 2.9 ms, held to 4 ms)
-alter @vsto[pwl] = [ 0 0 2.9m 1.45 4m 1.45 ]
-tran 1u 4m
-let vs = -1
-meas tran vs find v(vsto) when v(det1)=v(half) rise=1
-set vs = "$&vs"
-let pu1s = -1
-meas tran pu1s max v(det1) from=0 to=1m
-set pu1s = "$&pu1s"
-let pu2s = -1
-meas tran pu2s max v(det2) from=0 to=1m
-set pu2s = "$&pu2s"
-
-* ===================== strap draw (DR15): STRAP driven 0..VSTO through 1 kOhm, VSTO held by .dc =====================
-* VSTO at 0.7 V (both detectors low at any strap level) and at 1.45 V (both high)
-alter rslo=1e15
-alter rshi=1e15
-alter rstr=1e3
-alter vsto dc=0.7
-dc Vstr 0 0.7 0.005
-let ist = -1e9*vsto#branch
-let a = vecmax(ist)
-set is07max = "$&a"
-let a = vecmin(ist)
-set is07min = "$&a"
-alter vsto dc=1.45
-dc Vstr 0 1.45 0.005
-let ist = -1e9*vsto#branch
-let a = vecmax(ist)
-set is145max = "$&a"
-let a = vecmin(ist)
-set is145min = "$&a"
-
-* ===================== figures (max(a,b) = (a+b+|a-b|)/2, min likewise) =====================
-let d21_09 = 1000*($d2r_09 - $d1r_09)
-let d21_12 = 1000*($d2r_12 - $d1r_12)
-let d21min = (d21_09 + d21_12 - abs(d21_09 - d21_12))/2
-let h1_09 = 1000*($d1r_09 - $d1f_09)
-let h2_09 = 1000*($d2r_09 - $d2f_09)
-let h1_12 = 1000*($d1r_12 - $d1f_12)
-let h2_12 = 1000*($d2r_12 - $d2f_12)
-let ha = (h1_09 + h2_09 - abs(h1_09 - h2_09))/2
-let hb = (h1_12 + h2_12 - abs(h1_12 - h2_12))/2
-let hmin = (ha + hb - abs(ha - hb))/2
-let fo_09 = 1000*($d2f_09 - $d1f_09)
-let fo_12 = 1000*($d2f_12 - $d1f_12)
-let fomin = (fo_09 + fo_12 - abs(fo_09 - fo_12))/2
-let ea = abs($c1r_09 - $d1r_09) + abs($c2f_09 - $d2f_09)
-let eb = abs($c1r_12 - $d1r_12) + abs($c2f_12 - $d2f_12)
-let dcc = 1000*(ea + eb)
-let i09 = -1e9*$iq_09
-let i12 = -1e9*$iq_12
-let iqmax = (i09 + i12 + abs(i09 - i12))/2
-let qa = ($q1_09 + $q2_09 + abs($q1_09 - $q2_09))/2
-let qb = ($q1_12 + $q2_12 + abs($q1_12 - $q2_12))/2
-let detq = (qa + qb + abs(qa - qb))/2
-* a ramp on which DET1 never rises (vf or vs = -1) prints the bound 1.45 V - D1 and its *_open flag = 1
-let lagf = 1000*(1.45 - $d1r_12)
-let lags = 1000*(1.45 - $d1r_12)
-let openf = 1
-let opens = 1
-let vfv = $vf
-let vsv = $vs
-if vfv > 0
-  let lagf = 1000*(vfv - $d1r_12)
-  let openf = 0
+* every figure that crosses analyses is kept as a shell variable; a figure whose measure failed is not printed
+foreach s 0 1
+  unset have
+  alterparam strap = $s
+* ---- rising trips
+  alterparam vr0 = 0.6
+  alterparam vr1 = 1.45
+  alterparam thold = 20u
+  alterparam slew = 30
+  alterparam rup = 50k
+  reset
+  delete all
+  stop when v(hi2) > 0.5
+  tran 2u 30m 0 1u uic
+  meas tran hmax max v(hi1)
+  if hmax > 0.5
+    meas tran d1r find v(vsto) when v(det1)=v(lhalf) rise=1
+    set d1r_$s = $&d1r
+    set have = 1
+    let vh = d1r - 0.02
+    set vhs = $&vh
+  end
+  meas tran hmax max v(hi2)
+  if hmax > 0.5
+    meas tran d2r find v(vsto) when v(det2)=v(lhalf) rise=1
+    set d2r_$s = $&d2r
+  end
+* ---- falling trips (crossings taken after the hold only)
+  alterparam vr0 = 1.45
+  alterparam vr1 = 0.6
+  alterparam thold = 200u
+  reset
+  delete all
+  stop when v(lo1) > 0.5
+  tran 2u 30m 0 1u uic
+  let tf0 = 1.45 / 5e4 + 2e-4
+  meas tran lmax max v(lo1)
+  if lmax > 0.5
+    meas tran d1f find v(vsto) when v(det1)=v(lhalf) fall=1 td=$&tf0
+    meas tran d2f find v(vsto) when v(det2)=v(lhalf) fall=1 td=$&tf0
+    set d1f_$s = $&d1f
+    set d2f_$s = $&d2f
+  end
+* ---- drain: up to D1 - 20 mV at 50 mV/us, held 1 ms, mean over the last 200 us
+  if $?have
+    alterparam vr0 = $vhs
+    alterparam vr1 = $vhs
+    alterparam thold = 1m
+    reset
+    delete all
+    tran 2u 1.05m 0 1u uic
+    let t2 = $vhs / 5e4 + 1e-3
+    let t1a = t2 - 2e-4
+    meas tran iq avg i(vsto) from=$&t1a to=$&t2
+    meas tran dq1 max v(det1) from=$&t1a to=$&t2
+    meas tran dq2 max v(det2) from=$&t1a to=$&t2
+    let iqn = -iq * 1e9
+    set iq_$s = $&iqn
+    set dq1_$s = $&dq1
+    set dq2_$s = $&dq2
+  end
 end
-if vsv > 0
-  let lags = 1000*(vsv - $d1r_12)
-  let opens = 0
+* ---- lag, early firing and power-up at the 1.2 V strap: ramps from 0 V at 50 and 5 mV/us
+alterparam strap = 1
+alterparam vr0 = 1.45
+alterparam vr1 = 1.45
+alterparam thold = 10u
+foreach rk 1 2
+  set r = 5e4
+  if $rk = 2
+    set r = 5e3
+  end
+  alterparam rup = $r
+  reset
+  delete all
+  let tend = 1.45 / $r + 1e-5
+  tran 5n $&tend 0 10n uic
+  if $?d1r_1
+    let vlim = $d1r_1 - 0.05
+    meas tran tl when v(vsto)=$&vlim rise=1
+    meas tran p1 max v(pr1) from=0 to=$&tl
+    meas tran p2 max v(pr2) from=0 to=$&tl
+    let pm = p1
+    if p2 > p1
+      let pm = p2
+    end
+    set pr_$rk = $&pm
+    meas tran h1max max v(hi1)
+    if h1max > 0.5
+      meas tran v90 find v(vsto) when v(hi1)=0.5 rise=1
+      meas tran v50 find v(vsto) when v(det1)=v(lhalf) rise=1
+      let lg = (v90 - $d1r_1) * 1000
+      let er = (v50 - $d1r_1) * 1000
+      set lag_$rk = $&lg
+      set early_$rk = $&er
+    end
+  end
 end
-let pa = ($pu1f + $pu2f + abs($pu1f - $pu2f))/2
-let pb = ($pu1s + $pu2s + abs($pu1s - $pu2s))/2
-let pumax = 1000*(pa + pb + abs(pa - pb))/2
-echo "d1_09_v = $d1r_09"
-echo "d2_09_v = $d2r_09"
-echo "d1_12_v = $d1r_12"
-echo "d2_12_v = $d2r_12"
-echo "d21_09_mv = $&d21_09"
-echo "d21_12_mv = $&d21_12"
-echo "d21_min_mv = $&d21min"
-echo "d1f_09_v = $d1f_09"
-echo "d2f_09_v = $d2f_09"
-echo "d1f_12_v = $d1f_12"
-echo "d2f_12_v = $d2f_12"
-echo "hyst1_09_mv = $&h1_09"
-echo "hyst2_09_mv = $&h2_09"
-echo "hyst1_12_mv = $&h1_12"
-echo "hyst2_12_mv = $&h2_12"
-echo "hyst_min_mv = $&hmin"
-echo "d2f_minus_d1f_min_mv = $&fomin"
-echo "dc_check_mv = $&dcc"
-echo "i_core_09_na = $&i09"
-echo "i_core_12_na = $&i12"
-echo "i_core_na = $&iqmax"
-echo "det_hold_max_v = $&detq"
-echo "d1_lag_mv = $&lagf"
-echo "d1_lag_open = $&openf"
-echo "d1_lag_slow_mv = $&lags"
-echo "d1_lag_slow_open = $&opens"
-echo "det_early_max_mv = $&pumax"
-echo "i_strap07_max_na = $is07max"
-echo "i_strap07_min_na = $is07min"
-echo "i_strap145_max_na = $is145max"
-echo "i_strap145_min_na = $is145min"
+* ---- STRAP at V(VSTO)/2 (DR15): VSTO held at 0.7 V and at 1.45 V, STRAP from its own source through 1 kOhm
+alterparam thold = 200u
+alterparam rup = 50k
+foreach k 1 2
+  set vhd = 0.7
+  if $k = 2
+    set vhd = 1.45
+  end
+  alterparam vr0 = $vhd
+  alterparam vr1 = $vhd
+  alter rstl = 1e15
+  alter rsth = 1e15
+  alter rsh = 1e3
+  reset
+  delete all
+  let tend = $vhd / 5e4 + 2e-4
+  let ta = tend - 5e-5
+  set tends = $&tend
+  set tas = $&ta
+  tran 1u $tends 0 1u uic
+  let ishv = abs(i(vsh))
+  meas tran ish max ishv from=$tas to=$tends
+  meas tran ivh avg i(vsto) from=$tas to=$tends
+  set ivhs = $&ivh
+  set ishs = $&ish
+  alter rsh = 1e15
+  alter rstl = 1e3
+  reset
+  delete all
+  tran 1u $tends 0 1u uic
+  meas tran ivl avg i(vsto) from=$tas to=$tends
+  let x = $ishs * 1e9
+  set ish_$k = $&x
+  let x = abs($ivhs - ivl) * 1e9
+  set ivd_$k = $&x
+end
+* ---- figures
+if $?d1r_0
+  echo "d1_09_v = $d1r_0"
+end
+if $?d2r_0
+  echo "d2_09_v = $d2r_0"
+end
+if $?d1r_1
+  echo "d1_12_v = $d1r_1"
+end
+if $?d2r_1
+  echo "d2_12_v = $d2r_1"
+end
+if $?d1f_0
+  echo "d1f_09_v = $d1f_0"
+  echo "d2f_09_v = $d2f_0"
+end
+if $?d1f_1
+  echo "d1f_12_v = $d1f_1"
+  echo "d2f_12_v = $d2f_1"
+end
+if $?d2r_0 & $?d2r_1
+  let g09 = ($d2r_0 - $d1r_0) * 1000
+  let g12 = ($d2r_1 - $d1r_1) * 1000
+  let gm = g09
+  if g12 < g09
+    let gm = g12
+  end
+  echo "d21_09_mv = $&g09"
+  echo "d21_12_mv = $&g12"
+  echo "d21_min_mv = $&gm"
+end
+if $?d1f_0 & $?d1f_1 & $?d2r_0 & $?d2r_1
+  let h1 = ($d1r_0 - $d1f_0) * 1000
+  let h2 = ($d2r_0 - $d2f_0) * 1000
+  let h3 = ($d1r_1 - $d1f_1) * 1000
+  let h4 = ($d2r_1 - $d2f_1) * 1000
+  echo "hyst_d1_09_mv = $&h1"
+  echo "hyst_d2_09_mv = $&h2"
+  echo "hyst_d1_12_mv = $&h3"
+  echo "hyst_d2_12_mv = $&h4"
+  let hm = h1
+  if h2 < hm
+    let hm = h2
+  end
+  if h3 < hm
+    let hm = h3
+  end
+  if h4 < hm
+    let hm = h4
+  end
+  echo "hyst_min_mv = $&hm"
+  let f1 = ($d2f_0 - $d1f_0) * 1000
+  let f2 = ($d2f_1 - $d1f_1) * 1000
+  let fm = f1
+  if f2 < f1
+    let fm = f2
+  end
+  echo "d21f_min_mv = $&fm"
+end
+if $?iq_0
+  echo "i_core_09_na = $iq_0"
+  echo "det_hold_09_v = $dq1_0 $dq2_0"
+end
+if $?iq_1
+  echo "i_core_12_na = $iq_1"
+  echo "det_hold_12_v = $dq1_1 $dq2_1"
+end
+if $?lag_1
+  echo "d1_lag_mv = $lag_1"
+end
+if $?early_2
+  echo "d1_early_mv = $early_2"
+  echo "d1_lag_5mvus_mv = $lag_2"
+end
+if $?pr_1 & $?pr_2
+  echo "pwrup_ratio_50mvus = $pr_1"
+  echo "pwrup_ratio_5mvus = $pr_2"
+end
+echo "i_strap_07_na = $ish_1"
+echo "i_strap_145_na = $ish_2"
+echo "i_vsto_strap_07_na = $ivd_1"
+echo "i_vsto_strap_145_na = $ivd_2"
 .endc
 .end

@@ -85,6 +85,36 @@ runs or from exploratory decks under build/block/ring-proto and build/block/pump
 9. **Bench: `destroy all` removed the step sizes computed in .control** (let vectors live in the old
    plot). They are now kept as variables (`set tsv = $&ts`).
 
+10. **Block benches disagreed with the sign-off by 2-4x at fs.** The pump block bench gave 332 nA at fs 0 C and
+    896 nA at fs 70 C where `signoff sim signoff/narkick.toml pump` gave 178 and 191 nA on the same netlists (an
+    ammeter on the pump's output agreed with the low figure; the other drains were under 1 nA). Cause: `make block`
+    ran ngspice without the sign-off's `ngbehavior=hsa`, in which pfet_01v8_lvt conducts up to 1.74x more (40.7
+    against 23.4 uA at fs 70 C) and nfet_01v8_lvt about 8 % less. Fix: `make block` writes the sign-off's
+    .spiceinit into each run folder (fs 0 C then reads 153 nA both ways). Entries 1-9 were met in the old mode.
+
+11. **pump_out at fs, the fourth attempt (review R4).** The pump block bench showed CK high 81 % of the period and
+    both clocks high 34 % of it, CK's low level 0.09 V against CKB's 0.006 V; the final drivers are identical, so
+    the driver's ratio fight (entry 6) was not the cause. Cause: in the interpolator of chain b, where n1 and n8
+    differ the 1 um PMOS beats the 10 um NMOS at every corner but sf, so it acts as NAND(n1, n8). Tried: chain b
+    split from a1 (82 nA at fs 0 C, worse); chain b from n1 alone (70 nA into 1.26 V at tt); two rings locked in
+    anti-phase by cross latches (< 1 % overlap: 197 nA at fs, 79 nA into 1.26 V at tt; the pump loses little while
+    both clocks are high and much while both are low); chain PMOS halved (sf 0 C to about 0 nA); stacked final
+    PMOS (sf 0 C from 201 to 84 nA). What worked: starving the ring's pull-downs (fs 0 C 153-169 nA), then halving
+    the pump's output PMOS to 30 um, which leak back from each stage's output at fs: fs 0 C 231 nA, fs 70 C 527 nA
+    (`signoff sim signoff/narkick.toml pump --corner fs --at temp=0`). Met at all 10 corner points.
+
+12. **A series resistor at the pump's input does not keep PIN above VSS.** With RP = 300 kOhm at tt 0.6 V, PIN fell
+    to -1.03 V and 4.8 uA flowed. Cause: nothing clamps PIN, and a clamp to VSS would feed the pump around RP.
+    Status: RP = 550 kOhm gives 2.3-2.5 uA at 0.6 V (46-50 mV/us on 50 pF); PIN sits about 1.0 V under VSS at 0.6 V
+    (-1.5 V at worst), which the first stage's p-well in deep n-well takes as reverse bias; the first-stage flying
+    caps see at most 1.49 V.
+
+13. **The NB clamp stopped the ring at fs 70 C.** With MNB at 20 um, NB fell to 0.29 V at fs 70 C 0.4 V (the clamp
+    falls about 2 mV/K); the starved pull-downs lost to the ring PMOS's 153 nA leakage and the ring did not start
+    within 20 ms. Fix: MNB at 10 um (the ring then runs at 2.6 MHz there). Consequence: f_ck at ff 70 C 0.6 V
+    cannot go under about 5 MHz with this ring (6.3 MHz); the strength ratio 0.6 V over 0.3 V at tt is 17x in pump
+    current and 18x in f_ck, above the 10x aim; the slope on 50 pF stays within 50 mV/us.
+
 ## psc and sw
 
 Each entry: symptom, cause, fix. Figures come from exploration decks in build/block/psc-explore/ (plain ngspice,
@@ -178,7 +208,8 @@ same kit models) or from the block benches, whose commands are given.
 
 ## Core (D1, D2, range select)
 
-The first cut (entries 1-9) is the core in xschem/ now. The second design (entries 10-19: a shared reference node R
+The first cut (entries 1-9) was the core of sign-off run S1; the third design (entries 20-28) is the core in xschem/
+now. The second design (entries 10-19: a shared reference node R
 from an off-current-biased stack, sense devices with their gates on VSTO) met its DC and mismatch targets but fired
 early on every VSTO ramp from 0 V, since R settles in milliseconds at 0 C; it was not taken into the IP.
 
@@ -334,3 +365,90 @@ devices used, same parameters), and bench/block/core.sp in build/block/core2-<co
 - Fix: open. The reference has to follow VSTO by a capacitance ratio that equals its DC ratio (a divider of identical
   devices, as in the first cut, at the cost of gain), or the bias at 0 C has to be about 100x larger (a bias current with
   a weak temperature coefficient instead of LVT leakage).
+
+# Third design (compensated divider, shared comparison, cascode split): design failures met
+
+The design in xschem/ now (core, rsel, dref, det1, det2). Figures from `signoff sim signoff/narkick.toml det
+--corner C --at temp=T --samples 0` in a copy of the tree, from bench/block/core.sp, and from characterisation decks
+of the devices alone (build/, not committed).
+
+### 20. The flavour difference depends on device geometry
+- Symptom: the nfet_01v8 less nfet_01v8_lvt Vgs at equal current moved 25-40 mV per decade of current at W 2 L 4
+  (slopes n = 1.19 against 1.48); W 2 L 1 (another W bin) drifted too.
+- Cause: the kit's bins: the two flavours' subthreshold slopes differ by geometry.
+- Fix: W 1 L 1 units for the comparison pair: 80-92 mV over corners, 0-70 C and 10 pA-1 nA.
+
+### 21. The comparison collapses near the LVT off-current floor (open)
+- Symptom: at 8 pA a W 8.4 L 3 LVT diode sits at 5-30 mV of Vgs at 70 C and the flavour difference drops from
+  140 mV to 42-65 mV; in the core the .dc trips lie 80-130 mV below the slow-ramp trips, and DET1 fires during a
+  1 ms hold at D1 - 20 mV at fs 70 C, tt 27 C and ss 0 C (bench/block/core.sp).
+- Cause: at DC the pair runs only about twice MP2's own off-current.
+- Tried: the pair biased as a multiple of its own off-current (MP2 2 units, MS1 2 units): DC trip 0.80 V against a
+  ramp trip of 0.88 V at tt 0 C, and fs 0 C still fired at 0.62 V. Open.
+
+### 22. PMOS LVT mirrors leak at fs 70 C
+- Symptom: the reference mirror stopped mirroring at fs 70 C.
+- Cause: pfet_01v8_lvt's off-current (nA/um) exceeds the pA-nA comparison currents.
+- Fix: regular pfet_01v8 mirrors (MPM, MPZ, MPH); cost: 0.45-0.55 V of Vsg at pA (entry 24).
+
+### 23. Gate loads pulled the compensated divider's taps down on ramps
+- Symptom: with 200 fF across each divider element, gates hung on the taps pulled them 5-35 % low at 50 mV/us.
+- Fix (partial): the pair's bodies on S, so their gate capacitance rides on S. Open: the cascode gates on N4, and S
+  jumping when the tail current steps.
+
+### 24. No headroom at the bottom of the range (open)
+- Symptom: D1 at the 0.9 V strap 0.611 V at fs 0 C (the row is 0.75-1.05 V).
+- Cause: at VSTO near 0.6 V the reference branch has under 0.1 V of PM - S, and its mirror node settles at pA.
+- Tried: a stronger second stage (MP3 W 2 L 0.25): 6 of 10 corner points fired at 0.6 V; not kept. Open.
+
+### 25. A cascode split without a dump device latched
+- Symptom: D1's collapse held C low, and the detectors fell only at 0.07-0.3 V; a split on the reference side made
+  D2 fire with D1.
+- Fix: the split on the sense side, with MK0 taking 3 of 6 parts to VSTO.
+
+### 26. A ramp-proportional bias takes about 0.3 V of VSTO to establish (open)
+- Symptom: at ss and fs 70 C the detectors fire 55-185 mV early on the 50 mV/us ramp from 0 V (pwrup_ratio 0.946);
+  the lag at 50 mV/us is 32-336 mV.
+- Cause: the C dV/dt part of the tail (CB into a mirror, 40 nA at 50 mV/us) starts from nothing when the ramp starts.
+- Fix: open.
+
+### 27. Mismatch of D2 - D1 (open)
+- Symptom: 21-200 mV over 27 of 30 samples at tt 0 C (`--samples 30`); one sample's D2 never switched.
+- Cause: the 1 um2 PMOS mirror units (W 2 L 0.5) and the W 0.42 L 1 cascodes dominate.
+- Tried: mirror units W 4 L 1 and cascodes W 0.84 L 2 (4x the area, same W/L): every trip fell to 0.63-0.75 V at
+  tt 0 C (D2 - D1 1-40 mV), the longer devices' subthreshold slope and Vsg moving the comparison; not kept. Open:
+  larger units need the comparison re-centred with them.
+
+### 28. The falling-trip measure can read a power-up blip
+- Symptom: `fall=1` caught a blip under 0.2 V as a falling trip (0.07 V at ff 70 C, in a version without the DET
+  pull-down).
+- Fix: bench/det.sp takes falling trips only after a hold with both detectors high; bench/block/core.sp takes them
+  after the hold (`td=`).
+
+## Core layout
+
+Figures from `signoff run signoff/core.toml` and from decks on its extracted netlist (build/).
+
+### L1. The first-cut core missed its trip once extracted
+- Symptom: D1 at the 1.2 V strap 1.256 V (schematic) and 1.439 V (extracted) at ss 0 C.
+- Cause: the drawn wells load pA nodes: each divider PMOS's own n-well adds capacitance to VSS, so the divider's
+  capacitive ratio no longer equals its DC ratio, and each MT's p-well islands and finger strips add about 46 fF
+  from Z to VSTO. Without the divider nodes' capacitance the same deck gives 1.375 V; without Z1's, 1.404 V.
+- Fix: the third design's compensated divider (200 fF across each element).
+
+### L2. A false VSTO-Z1 junction from Magic
+- Symptom: an MT dummy tied wholly to VSTO inside Z1's p-well came out with as = 74.7 um2 and ps = 703 um, and D1
+  did not trip before 1.45 V at ss.
+- Cause: Magic's flat netlist puts a node's remaining n+ area on a shorted dummy, and the kit's extraction counts
+  n-taps with n-diffusion.
+- Fix: no dummy transistor with VSTO diffusion in a Z p-well; dummy poly at those ends.
+
+### L3. Finger-by-finger extraction moves the current of a wide device
+- Symptom: MT as ten W = 10 devices drew 69.6 pA against 65.0 pA as one W = 100 nf = 10 device (+7 %, tt 27 C,
+  Vgs = 0, Vds = 0.5 V); MS split the same way differed by 0.5 %.
+- Cause: the kit's models bin on the instance W. Open: part of the 43 mV between schematic and extraction without
+  wiring capacitance.
+
+### L4. D1 and D2 had unequal parasitics
+- Symptom: with MT2 as one 10-finger island, Z1 carried 53 fF and Z2 41 fF.
+- Fix: each MT as two mirrored 5-finger islands (A B B A): 53.4 and 55.0 fF.
