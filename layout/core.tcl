@@ -1,87 +1,148 @@
-# narkick core (D1, D2 and range select) as one cell, drawn from the kit's device cells (sky130:: PCells).
-# Run in build/layout (make layout):
+# narkick core (D1, D2, the divider rsel and the shared reference dref) as one cell, drawn from the kit's device
+# cells (sky130:: PCells). Run in build/layout (make layout):
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/core.tcl
 # Writes core.mag (the device cells' .mag beside it) and core.gds. Ports: VSTO VSS STRAP DET1 DET2.
 #
-# Floorplan, bottom to top: divider row (rsel) | channel C | sense row (MS, MH of D1 and D2) | channel B |
-# logic row (D1 left of the centre line, D2 right) | channel A | top devices MT1, MT2 in deep n-well.
-# Layers: m1 inside the device groups, m2 vertical stubs from pins to tracks, m3 horizontal tracks in the
-# channels, m4 risers between channels. Sections 1 to 4 hold the design; 5 and 6 only draw it.
+# Floorplan, bottom to top: MIM row (CD0-CD7 under their divider PMOS, CO of D1 left, of D2 right) | channel D |
+# divider row (rsel, MSW) | channel C | row A (matched NMOS of dref and the detectors' cascodes, p-well in deep
+# n-well, body S) | channels B, G | row B (matched PMOS on PM, n-well on VSTO) | channel E | logic row (D1 left of
+# the centre line, dref's zero-Vgs and bias devices in the middle, D2 right, mirrored) | channel F | MZT (zero-Vgs
+# tail of S, substrate) | CB.
+# Layers: m1 inside the device groups, m2 vertical stubs from pins to tracks (and the shields under the upper MIMs),
+# m3 horizontal tracks in the channels, m4 risers between channels (over the rows, each near its net's pins, D2's
+# at the mirror image of D1's) and the stubs from the MIM plates to channels D and F. Sections 1 to 4 hold the
+# design; 5 and 6 only draw it.
+# A change of sizes (m, W, L) is a change of section 1 alone: the matched rows' unit orders are built from the unit
+# counts, and the rows, rings, channels and risers follow (the script stops if a device is drawn with other than m
+# units, or if two m2 stubs or m4 wires of different nets would meet).
 
 # ================================================================ 1. Devices (build/netlist/core.spice)
-# name  model           W/finger L     d     g     s     b      channel of d g s b for the logic row (A above
-#                                                                  it, B below); "-": wired by the device's group
-# W/finger = the schematic's W / nf; one line per schematic device, plus the dummies DR and DS (all on one net).
+# name  model           W/finger L     m   d     g     s     b      one line per schematic device (m units of one
+# finger each), plus the dummies (every terminal on one net). Nets of D1 end in 1, of D2 in 2 (det1/det2's Z, H,
+# Y, YB, DET); N1-N7 are rsel's divider nodes; K, S, C, PM are dref's.
 set devices {
-  MD0   pfet_01v8_lvt   1     8     N1    N1    VSTO  VSTO     - - - -
-  MD1   pfet_01v8_lvt   1     8     N2    N2    N1    N1       - - - -
-  MD2   pfet_01v8_lvt   1     8     N3    N3    N2    N2       - - - -
-  MD3   pfet_01v8_lvt   1     8     N4    N4    N3    N3       - - - -
-  MD4   pfet_01v8_lvt   1     8     N5    N5    N4    N4       - - - -
-  MD5   pfet_01v8_lvt   1     8     N6    N6    N5    N5       - - - -
-  MD6   pfet_01v8_lvt   1     8     X     X     N6    N6       - - - -
-  MD7   pfet_01v8_lvt   1     8     VSS   VSS   X     X        - - - -
-  DR    pfet_01v8_lvt   1     8     VSTO  VSTO  VSTO  VSTO     - - - -
-  MSW   pfet_01v8       0.42  0.5   N2    STRAP VSTO  VSTO     C C C C
-  MT1   nfet_01v8_lvt   10    0.5   VSTO  Z1    Z1    Z1       - - - -
-  MT2   nfet_01v8_lvt   10    0.5   VSTO  Z2    Z2    Z2       - - - -
-  MS1   nfet_01v8       2.5   0.25  C1    X     VSS   VSS      - - - -
-  MS2   nfet_01v8       2.5   0.25  C2    X     VSS   VSS      - - - -
-  MH1   nfet_01v8       2.5   0.25  H1    X     VSS   VSS      - - - -
-  MH2   nfet_01v8       2.5   0.25  H2    X     VSS   VSS      - - - -
-  DS    nfet_01v8       2.5   0.25  VSS   VSS   VSS   VSS      - - - -
-  MC1   nfet_01v8_lvt   1     0.5   Z1    VSTO  C1    VSS      A A B B
-  MC2   nfet_01v8_lvt   1     0.5   Z2    VSTO  C2    VSS      A A B B
-  MW1   nfet_01v8_lvt   1     0.5   C1    DET1  H1    VSS      B B B B
-  MW2   nfet_01v8_lvt   1     0.5   C2    DET2  H2    VSS      B B B B
-  MP21  pfet_01v8       0.42  1     Y1    Z1    VSTO  VSTO     B A A A
-  MP22  pfet_01v8       0.42  1     Y2    Z2    VSTO  VSTO     B A A A
-  MK21  nfet_01v8_lvt   2     0.5   Y1    VSS   VSS   VSS      B B B B
-  MK22  nfet_01v8_lvt   2     0.5   Y2    VSS   VSS   VSS      B B B B
-  MPA1  pfet_01v8       0.42  0.5   YB1   Y1    VSTO  VSTO     B B A A
-  MPA2  pfet_01v8       0.42  0.5   YB2   Y2    VSTO  VSTO     B B A A
-  MNA1  nfet_01v8_lvt   0.42  0.5   YB1   Y1    VSS   VSS      B B B B
-  MNA2  nfet_01v8_lvt   0.42  0.5   YB2   Y2    VSS   VSS      B B B B
-  MPB1  pfet_01v8       0.84  0.5   DET1  YB1   VSTO  VSTO     B B A A
-  MPB2  pfet_01v8       0.84  0.5   DET2  YB2   VSTO  VSTO     B B A A
-  MNB1  nfet_01v8_lvt   0.42  0.5   DET1  YB1   VSS   VSS      B B B B
-  MNB2  nfet_01v8_lvt   0.42  0.5   DET2  YB2   VSS   VSS      B B B B
+  MD0   pfet_01v8_lvt   1     8     1   N1    N1    VSTO  VSTO
+  MD1   pfet_01v8_lvt   1     8     1   N2    N2    N1    N1
+  MD2   pfet_01v8_lvt   1     8     1   N3    N3    N2    N2
+  MD3   pfet_01v8_lvt   1     8     1   N4    N4    N3    N3
+  MD4   pfet_01v8_lvt   1     8     1   N5    N5    N4    N4
+  MD5   pfet_01v8_lvt   1     8     1   N6    N6    N5    N5
+  MD6   pfet_01v8_lvt   1     8     1   N7    N7    N6    N6
+  MD7   pfet_01v8_lvt   1     8     1   VSS   VSS   N7    N7
+  DR    pfet_01v8_lvt   1     8     2   VSTO  VSTO  VSTO  VSTO
+  MSW   pfet_01v8       0.42  0.5   1   N2    STRAP VSTO  VSTO
+  MBR   nfet_01v8       0.42  0.5   1   K     K     VSS   VSS
+  MZK   nfet_01v8_lvt   1     1     4   VSTO  K     K     VSS
+  MTR   nfet_01v8       0.42  0.5   4   S     K     VSS   VSS
+  MZT   nfet_01v8_lvt   1     1     60  S     VSS   VSS   VSS
+  MP2   nfet_01v8_lvt   1     1     5   PM    N6    S     S
+  MS1   nfet_01v8       1     1     6   C     N5    S     S
+  MK0   nfet_01v8       0.42  1     3   VSTO  N4    C     S
+  MK1   nfet_01v8       0.42  1     2   Z1    N4    C     S
+  MK2   nfet_01v8       0.42  1     1   Z2    N4    C     S
+  DA    nfet_01v8_lvt   1     1     2   S     S     S     S
+  DK    nfet_01v8       0.42  1     2   S     S     S     S
+  MPM   pfet_01v8       2     0.5   3   PM    PM    VSTO  VSTO
+  MPZ1  pfet_01v8       2     0.5   3   Z1    PM    VSTO  VSTO
+  MPH1  pfet_01v8       2     0.5   1   Z1    PM    H1    VSTO
+  MPZ2  pfet_01v8       2     0.5   2   Z2    PM    VSTO  VSTO
+  MPH2  pfet_01v8       2     0.5   2   Z2    PM    H2    VSTO
+  DB    pfet_01v8       2     0.5   2   VSTO  VSTO  VSTO  VSTO
+  MPW1  pfet_01v8       1     0.5   1   H1    Y1    VSTO  VSTO
+  MP31  pfet_01v8       1     0.5   1   Y1    Z1    VSTO  VSTO
+  MYR1  nfet_01v8       0.42  4     1   Y1    K     VSS   VSS
+  MZY1  nfet_01v8_lvt   1     1     2   Y1    VSS   VSS   VSS
+  MIP1  pfet_01v8_lvt   1     0.5   1   YB1   Y1    VSTO  VSTO
+  MIN1  nfet_01v8       0.42  4     1   YB1   Y1    VSS   VSS
+  MOP1  pfet_01v8       0.84  0.5   1   DET1  YB1   VSTO  VSTO
+  MON1  nfet_01v8_lvt   0.42  0.5   1   DET1  YB1   VSS   VSS
+  MDL1  nfet_01v8_lvt   1     1     2   DET1  VSS   VSS   VSS
+  MPW2  pfet_01v8       1     0.5   1   H2    Y2    VSTO  VSTO
+  MP32  pfet_01v8       1     0.5   1   Y2    Z2    VSTO  VSTO
+  MYR2  nfet_01v8       0.42  4     1   Y2    K     VSS   VSS
+  MZY2  nfet_01v8_lvt   1     1     2   Y2    VSS   VSS   VSS
+  MIP2  pfet_01v8_lvt   1     0.5   1   YB2   Y2    VSTO  VSTO
+  MIN2  nfet_01v8       0.42  4     1   YB2   Y2    VSS   VSS
+  MOP2  pfet_01v8       0.84  0.5   1   DET2  YB2   VSTO  VSTO
+  MON2  nfet_01v8_lvt   0.42  0.5   1   DET2  YB2   VSS   VSS
+  MDL2  nfet_01v8_lvt   1     1     2   DET2  VSS   VSS   VSS
 }
-foreach {n m w l d g s b cd cg cs cb} $devices {
-  set D($n) [list $m $w $l]; foreach t {d g s b} { set N($n,$t) [set $t]; set CH($n,$t) [set c$t] }
+foreach {n m w l mult d g s b} $devices {
+  set D($n) [list $m $w $l]; set MU($n) $mult; foreach t {d g s b} { set N($n,$t) [set $t] }
 }
+# MIM capacitors (cap_mim_m3_1): name W L top-plate bottom-plate (the netlist's first terminal is the top plate)
+set caps {
+  CD0 10 10 VSTO N1
+  CD1 10 10 N1   N2
+  CD2 10 10 N2   N3
+  CD3 10 10 N3   N4
+  CD4 10 10 N4   N5
+  CD5 10 10 N5   N6
+  CD6 10 10 N6   N7
+  CD7 10 10 N7   VSS
+  CB  10 10 VSTO K
+  CO1 4  4  DET1 VSS
+  CO2 4  4  DET2 VSS
+}
+foreach {n w l t b} $caps { set CP($n) [list $w $l $t $b] }
 
-# ================================================================ 2. Matched groups
-# Divider row, left to right: identical devices at one pitch and orientation, a dummy at each end.
+# ================================================================ 2. Matched groups and rows (left to right)
+# (c) Divider: identical PMOS at one pitch and orientation, each in its own n-well, a dummy at each end; the MIM
+# row below it (its plates wired up to channel D), D1's output capacitor at the left end and D2's at the right.
+# Each divider PMOS sits over the MIM that lies across it (CDk under MDk), so that a node's wiring between its
+# two MIMs and its two PMOS is a few um long; MSW between the left dummy and the first chain node.
 set rsel_row {DR MD0 MD1 MD2 MD3 MD4 MD5 MD6 MD7 DR}
-# Sense row: single fingers of the devices that share gate X and source VSS, interleaved; the right half mirrors
-# the left half about the centre pair, a dummy DS at each end. Counts: MS1 11, MS2 8, MH1 4, MH2 3 fingers.
-set sense_half {MS2 MS1 MH1 MS1 MS2 MS1 MH2 MS1 MS2 MH1 MS1 MS2}
-set sense_centre {MS1 MH2}
-# Top devices, common centroid A B B A: each MT as two 5-finger halves, each half in its own isolated p-well island
-# (their bodies are on their sources), the row mirror-symmetric, so that MT1 and MT2 also carry equal well and
-# wiring loads. Island, device, strip nets left to right (s = the device's source net, d = its drain net), gate of
-# each finger. An island ends on a source strip with a dummy finger (all terminals on the source), on a drain strip
-# with dummy poly.
-set mt_islands {
-  AL MT1 {d s d s d s s}   {g g g g g g}
-  BL MT2 {s s d s d s d}   {g g g g g g}
-  BR MT2 {d s d s d s s}   {g g g g g g}
-  AR MT1 {s s d s d s d}   {g g g g g g}
-}
-# Logic row: D1 placed leftwards from the centre line, D2 rightwards (mirror placement), each in its own guard ring.
-set logic_left  {MC1 MW1 MNB1 MNA1 MK21 MPB1 MPA1 MP21}
-set logic_right {MC2 MW2 MNB2 MNA2 MK22 MPB2 MPA2 MP22}
+set cap_row {CO1 CD0 CD1 CD2 CD3 CD4 CD5 CD6 CD7 CO2}
+# Shields: an m2 plate on VSTO under the bottom plate of each MIM listed, whose bottom plate is a node of the
+# ladder's upper half. A bottom plate couples to what lies under it; on the substrate (VSS) that load pulls every
+# node's share of a VSTO ramp down (the MIM ladder, not the PMOS, sets the ratio on a 0.03 mV/us ramp) and D1 trips
+# late. A node k of 8 keeps its share where its loads to VSS and VSTO stand as k to (8 - k): the upper nodes' plates
+# go on VSTO, the lower ones stay over the substrate.
+set cap_shield {CD0 CD1 CD2 CD3 CD4}
+# MIMs above the MZT row (centred, wired down to channel F): dref's CB (VSTO to K), near K's devices
+set cap_top {CB}
+# The rows' unit orders are built from these lists and the unit counts (m) of section 1 (section 6, "unit orders").
+# (a) One p-well in deep n-well (body S, the n-well ring on VSTO). Centre: MS1 and MP2 interdigitated, the device
+# with more units at both ends (6 and 5 units: B A B A ... B), common centroid about the row's centre. Left end:
+# D1's cascode MK1 interleaved with half of MK0's units; right end: D2's MK2 with the other half (D1 and D2
+# mirrored). A dummy (all terminals on S) at each end of each group: DA by the centre group, DK by the cascodes.
+set rowA_centre {MS1 MP2}
+set rowA_left   {MK1 MK0}
+set rowA_right  {MK2 MK0}
+set rowA_dummy  {DA DK}
+# (b) pfet 2/0.5 units in one n-well on VSTO, gates on PM: MPM's units at the centre, then pairs of positions
+# mirrored about it, taken in turn by D1's Z units (MPH1, MPZ1) and D2's (MPH2, MPZ2), the device with fewer units
+# first (11 units: Z1 at -4 -2 2 4, Z2 at -5 -3 3 5); a dummy DB at each end.
+set rowB_centre MPM
+set rowB_groups {{MPH1 MPZ1} {MPH2 MPZ2}}
+set rowB_dummy  DB
+# Logic row: dref's devices in the middle, each split in halves mirrored about the centre line (an odd unit on the
+# line); D1's devices placed leftwards from them, D2's the same devices rightwards (mirror placement); each unit in
+# its own guard ring.
+set logic_mid   {MZK MTR MBR}
+set logic_left  {MP31 MPW1 MIP1 MOP1 MYR1 MIN1 MZY1 MON1 MDL1}
+set logic_right {MP32 MPW2 MIP2 MOP2 MYR2 MIN2 MZY2 MON2 MDL2}
+# (d) MZT: its units as fingers of mzt_cells kit cells in one p-tap ring (VSS) on the substrate; gates and
+# sources joined to the ring above, drains (S) to one bus below.
+set mzt_cells 2
 
-# ================================================================ 3. Channels (tracks bottom to top; a pair shares one
-# height, its first net left of the centre line and its second right of it)
-set chanC {VSTO N2 STRAP X VSS}
-set chanB {C1 C2 H1 H2 {DET1 DET2} {Y1 Y2} {YB1 YB2} VSS}
-set chanA {Z1 Z2 VSTO}
+# ================================================================ 3. Channels (tracks bottom to top) and risers
+# Which way each terminal leaves a row: u (up to the channel above) or d (down to the channel below).
+set dirA {d u g d s d}
+set dirB {d d g d s d}
+set dirL {d u g d s d b d}
+set chanD {DET1 VSTO N1 N2 N3 N4 N5 N6 N7 STRAP VSS DET2}
+set chanC {VSTO N4 N5 N6 S C}
+set chanB {VSTO PM S {Z1 Z2} C}
+set chanG {VSTO H1 Z1 Z2 H2 PM}
+set chanE {VSTO VSS K {YB1 YB2} {Z1 Z2} {Y1 Y2}}
+set chanF {VSTO VSS K S H1 H2 Y1 Y2 YB1 YB2 DET1 DET2}
 set pitch 0.7
+# nets whose risers run on the right of the block (D2's); all others on the left
+set right_nets {Z2 H2 Y2 YB2 DET2}
 
 # ================================================================ 4. Ports (labelled on their tracks, in this order)
-set ports {VSTO A VSS C STRAP C DET1 B DET2 B}
+set ports {VSTO D VSS D STRAP D DET1 F DET2 F}
 
 # ================================================================ 5. Drawing procedures (um)
 proc f {v} { format %.3f $v }
@@ -187,12 +248,6 @@ proc route {u t ch} {
   switch $t { d { set q [S $u 1] } s { set q [S $u 0] } g { set q [G $u 0] } b { set q $::P($u,ring,l) } }
   drop [lindex $q 0] [lindex $q 1] $ch $::N($dev,$t)
 }
-# riser NET X CH1 CH2: m4 between NET's tracks in two channels.
-proc riser {net x c1 c2} {
-  set y1 $::T($c1,$net); set y2 $::T($c2,$net)
-  via3 $x $y1; via3 $x $y2; rect m4 [- $x 0.165] [expr {min($y1,$y2)}] [+ $x 0.165] [expr {max($y1,$y2)}]
-  lappend ::X($c1,$net) $x; lappend ::X($c2,$net) $x
-}
 proc drawtracks {} {
   set spans {}
   foreach key [array names ::T] {
@@ -218,21 +273,199 @@ proc ring {type x0 y0 x1 y1 vias} {
 }
 
 
+# ---- unit orders from the unit counts (section 2)
+proc units {dev {n ""}} { if {$n eq ""} { set n $::MU($dev) }; lrepeat $n $dev }
+# interdig A NA B NB: NA units of A and NB of B interleaved, the larger group at both ends
+proc interdig {a na b nb} {
+  if {$na < $nb} { lassign [list $a $na $b $nb] b nb a na }
+  set n [expr {$na + $nb}]; set out [lrepeat $n $a]
+  for {set k 0} {$k < $nb} {incr k} { lset out [expr {(2 * $k + 1) * $n / (2 * $nb)}] $b }
+  return $out
+}
+# centroid CENTRE GROUPS: CENTRE's units on the middle positions, then each distance from the middle (a pair of
+# positions, left first) to the groups in turn; each group's units with the device of fewer units first
+proc centroid {centre groups} {
+  set fl {}; set nt $::MU($centre)
+  foreach g $groups {
+    set us {}; foreach d [lsort -command {apply {{a b} {expr {$::MU($a) - $::MU($b)}}}} $g] { lappend us {*}[units $d] }
+    lappend fl $us; incr nt [llength $us]
+  }
+  set c [expr {($nt - 1) / 2.}]; set pos {}
+  for {set i 0} {$i < $nt} {incr i} { lappend pos [list $i [expr {abs($i - $c)}]] }
+  set pos [lsort -real -index 1 [lsort -integer -index 0 $pos]]
+  set out [lrepeat $nt ""]; set k 0; set ring -1; set last -1
+  foreach p $pos {
+    lassign $p i dist
+    if {$k < $::MU($centre)} { lset out $i $centre; incr k; continue }
+    if {$dist != $last} { incr ring; set last $dist }
+    set gi [expr {$ring % [llength $groups]}]
+    if {[llength [lindex $fl $gi]] == 0} { for {set gi 0} {[llength [lindex $fl $gi]] == 0} {incr gi} {} }
+    lset out $i [lindex $fl $gi 0]; lset fl $gi [lrange [lindex $fl $gi] 1 end]
+  }
+  return $out
+}
+# symsplit DEVS: each device's units in halves mirrored about the middle, odd units on the middle
+proc symsplit {devs} {
+  set l {}; set m {}
+  foreach d $devs { lappend l {*}[units $d [expr {$::MU($d) / 2}]]; if {$::MU($d) % 2} { lappend m $d } }
+  concat $l $m [lreverse $l]
+}
+
+# ---- added for rows of single-finger units, MIM plates and risers over several channels
+# bounding box of a kit cell's drawn layers other than its wells (um, before any turn)
+proc cbox {c} {
+  set fp [open $c.mag]; set layer ""; set bb {1e9 1e9 -1e9 -1e9}
+  foreach line [split [read $fp] \n] {
+    if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+    if {[lindex $line 0] ne "rect" || $layer in {nwell pwell checkpaint}} continue
+    lassign [lmap v [lrange $line 1 4] {expr {$v / 200.0}}] x0 y0 x1 y1
+    lassign $bb a0 b0 a1 b1
+    set bb [list [expr {min($a0,$x0)}] [expr {min($b0,$y0)}] [expr {max($a1,$x1)}] [expr {max($b1,$y1)}]]
+  }
+  close $fp; return $bb
+}
+# drop4 X Y CH NET: an m4 stub from a MIM plate's m4 at X Y up or down to NET's track in channel CH, a via3 there.
+# m4 segments drawn so far (net x y0 y1): m4free tells whether a vertical m4 of NET at X from Y0 to Y1 keeps clear
+# of every other net's m4 (0.3 um spacing, via3 pads 0.33 um wide)
+set M4 {}
+proc m4free {net x y0 y1} {
+  foreach {n x2 a b} $::M4 { if {$n ne $net && abs($x2 - $x) < 0.66 && $y0 < $b + 0.35 && $y1 > $a - 0.35} { return 0 } }
+  return 1
+}
+proc drop4 {x y ch net} {
+  if {![info exists ::T($ch,$net)]} { error "net $net has no track in channel $ch (section 3)" }
+  set yt $::T($ch,$net); set a [expr {min($y,$yt)}]; set b [expr {max($y,$yt)}]
+  if {![m4free $net $x $a $b]} { error "m4 stub of $net at x = [f $x] um meets another net's m4" }
+  lappend ::M4 $net $x [- $a 0.2] [+ $b 0.2]
+  via3 $x $yt; rect m4 [- $x 0.165] $a [+ $x 0.165] $b
+  lappend ::X($ch,$net) $x
+}
+# riser NET X: m4 through every channel that has a track of NET, a via3 on each; placed at the free x nearest X
+# (steps of 0.8 um). Returns the x used.
+proc riser {net x} {
+  set ys {}
+  foreach key [array names ::T *,$net] { if {[lindex [split $key ,] 1] eq $net} { lappend ys $::T($key) } }
+  set a [tcl::mathfunc::min {*}$ys]; set b [tcl::mathfunc::max {*}$ys]
+  for {set k 0} {$k < 400} {incr k} {
+    set xt [expr {$x + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.8}]
+    if {[m4free $net $xt [- $a 0.2] [+ $b 0.2]]} break
+  }
+  lappend ::M4 $net $xt [- $a 0.2] [+ $b 0.2]
+  foreach key [array names ::T *,$net] { if {[lindex [split $key ,] 1] ne $net} continue
+    via3 $xt $::T($key); lappend ::X($key) $xt }
+  rect m4 [- $xt 0.165] $a [+ $xt 0.165] $b
+  return $xt
+}
+# row TAG LIST Y OPTS GAP: single-finger kit cells (no guard ring) left to right, centred on xc, diffusion contacts
+# GAP um apart between neighbours. Returns the bounding box of the cells' drawn layers (wells excluded).
+# routerow TAG LIST DIRS DOWN UP: each terminal of the row's units to the channel below (d) or above (u), as DIRS says.
+proc row {tag list y opts gap} {
+  set w {}; set cs {}
+  foreach dev $list {
+    lassign $::D($dev) m wf l; set c [cell $m w $wf l $l nf 1 {*}$opts]; lappend cs $c
+    set xs [lmap r $::VI($c) {lindex $r 0}]; set xe [lmap r $::VI($c) {lindex $r 2}]
+    lappend w [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xe]
+  }
+  set tot 0; foreach {a b} $w { set tot [expr {$tot + $b - $a + $gap}] }
+  set x [expr {$::xc - ($tot - $gap) / 2.}]
+  set bb {1e9 1e9 -1e9 -1e9}; set i 0
+  foreach dev $list {a b} $w c $cs {
+    set X [- $x $a]; unit $tag$i $dev $X $y 1 0 $opts
+    lassign [cbox $c] x0 y0 x1 y1; lassign $bb a0 b0 a1 b1
+    set bb [list [expr {min($a0,$X+$x0)}] [expr {min($b0,$y+$y0)}] [expr {max($a1,$X+$x1)}] [expr {max($b1,$y+$y1)}]]
+    set x [expr {$x + $b - $a + $gap}]; incr i
+  }
+  return $bb
+}
+proc routerow {tag list dirs down up} {
+  set i 0
+  foreach dev $list {
+    foreach {t dir} $dirs { route $tag$i $t [expr {$dir eq "u" ? $up : $down}] }
+    incr i
+  }
+}
+
 # ================================================================ 6. Drawing
+# ---- unit orders (section 2) and a check that every device is drawn with its m units
+lassign $rowA_left own sh; lassign $rowA_right own2 sh2; lassign $rowA_dummy dA dK
+set nsh [expr {$MU($sh) / 2}]
+set rowA [concat $dK [interdig $own $MU($own) $sh $nsh] $dK $dA [interdig {*}[concat {*}[lmap d $rowA_centre {list $d $MU($d)}]]] \
+  $dA $dK [interdig $own2 $MU($own2) $sh2 [expr {$MU($sh2) - $nsh}]] $dK]
+set rowB [concat $rowB_dummy [centroid $rowB_centre $rowB_groups] $rowB_dummy]
+set logic_left [concat {*}[lmap d $logic_left {units $d}]]; set logic_right [concat {*}[lmap d $logic_right {units $d}]]
+set logic_mid [symsplit $logic_mid]
+if {$MU(MZT) % $mzt_cells} { error "MZT's $MU(MZT) units do not split into $mzt_cells cells" }
+set drawn [concat $rsel_row MSW $rowA $rowB $logic_left $logic_mid $logic_right [lrepeat $MU(MZT) MZT]]
+foreach {n m w l mult d g s b} $devices {
+  if {$d eq $g && $g eq $s && $s eq $b} continue                        ;# a dummy
+  set k [llength [lsearch -all -exact $drawn $n]]
+  if {$k != $mult} { error "$n is drawn with $k units, the table has m = $mult" }
+}
+
 file delete -force core.mag                        ;# this script's own output: always drawn afresh
 load core
 snap internal
-set xc 25.0                                        ;# centre line of the matched rows
+set xc 0.0                                         ;# centre line of every row
 proc gx {q i} { lindex $q $i }                     ;# field of a pin: 0 xc 1 yc 2 x0 3 y0 4 x1 5 y1
 proc tracks {ch nets y} {
-  foreach net $nets { foreach n $net { track $ch $n $y }; set y [+ $y $::pitch] }
-  return $y
+  foreach net $nets { foreach n $net { if {$n ne "-"} { track $ch $n $y } }; set y [+ $y $::pitch] }
+  return [- $y $::pitch]                           ;# the top track
+}
+proc bbunion {a b} { lassign $a a0 b0 a1 b1; lassign $b x0 y0 x1 y1
+  list [expr {min($a0,$x0)}] [expr {min($b0,$y0)}] [expr {max($a1,$x1)}] [expr {max($b1,$y1)}] }
+
+# ---- MIM row: plates' tops aligned, 2 um apart, centred on xc; each plate's m4 (the top plate's contact, the
+# bottom plate's via3 strip) wired up to its net's track in channel D.
+# a MIM cell's bottom plate extent (x0 x1 y0 y1), its top plate contact and its bottom plate's via3 strip
+proc capgeo {c} {
+  set fp [open $c.mag]; set layer ""; set m3 {}; set tp {}; set bp {}
+  foreach line [split [read $fp] \n] {
+    if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+    if {[lindex $line 0] ne "rect"} continue
+    set r [lmap v [lrange $line 1 4] {expr {$v / 200.0}}]
+    if {$layer eq "metal3"} { lappend m3 $r }; if {$layer eq "mimcapcontact"} { set tp $r }; if {$layer eq "via3"} { set bp $r }
+  }
+  close $fp
+  list [tcl::mathfunc::min {*}[lmap r $m3 {lindex $r 0}]] [tcl::mathfunc::max {*}[lmap r $m3 {lindex $r 2}]] \
+       [tcl::mathfunc::min {*}[lmap r $m3 {lindex $r 1}]] [tcl::mathfunc::max {*}[lmap r $m3 {lindex $r 3}]] $tp $bp
+}
+set capc {}; set tot 0
+foreach n $cap_row {
+  lassign $CP($n) w l
+  set c [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $l]
+  if {![info exists CAPDONE($c)]} { load $c; save $c; load core; set CAPDONE($c) 1 }
+  lassign [capgeo $c] x0 x1 - y1 tp bp
+  lappend capc $n $c $x0 $x1 $y1 $tp $bp; set tot [expr {$tot + $x1 - $x0 + 2.0}]
+}
+set x [expr {$xc - ($tot - 2.0) / 2.}]; set ycap 0.0          ;# ycap: the plates' common top edge
+foreach {n c x0 x1 y1 tp bp} $capc {
+  set cx [- $x $x0]; set cy [- $ycap $y1]
+  box values [f $cx]um [f $cy]um [f $cx]um [f $cy]um
+  getcell $c child 0 0 parent [f $cx]um [f $cy]um
+  identify $n
+  set CX($n) [list $cx $cy $tp $bp]
+  set x [expr {$x + $x1 - $x0 + 2.0}]
+}
+set yD [tracks D $chanD [+ $ycap 1.6]]              ;# capm.11: 1.34 um from a MIM to other metal3
+foreach n $cap_row {
+  lassign $CX($n) cx cy tp bp; lassign $CP($n) - - nt nb
+  lassign $tp a0 b0 a1 b1; drop4 [expr {$cx + ($a0 + $a1) / 2.}] [expr {$cy + $b1 - 0.5}] D $nt
+  lassign $bp a0 b0 a1 b1; drop4 [expr {$cx + ($a0 + $a1) / 2.}] [expr {$cy + $b1 - 0.5}] D $nb
+}
+# shields (m2, VSTO) under the listed MIMs' bottom plates, each with a tab into the gap on its left and a stub
+# up to VSTO's track in channel D
+foreach {n c x0 x1 y1 tp bp} $capc {
+  if {$n ni $cap_shield} continue
+  lassign $CX($n) cx cy; lassign [capgeo $c] - - y0 -
+  rect m2 [+ $cx $x0] [+ $cy $y0] [+ $cx $x1] [+ $cy $y1]
+  rect m2 [expr {$cx + $x0 - 1.0}] [expr {$cy + $y1 - 1.0}] [+ $cx $x0] [+ $cy $y1]
+  drop [expr {$cx + $x0 - 0.8}] [expr {$cy + $y1 - 0.5}] D VSTO
 }
 
 # ---- divider row (rsel): turned 90 degrees, source strip at the bottom, drain at the top; each PMOS in its own
 # n-well, as small as the kit cell draws it without a guard ring, with one n-tap below the source strip (the body
 # is the source; a smaller well is less capacitance to VSS on the divider's nodes). Wiring inside each device:
-# gate to drain (diode), n-tap to source.
+# gate to drain (diode), n-tap to source. Every node down to its track in channel D (and the MIM plates).
 set ropt {guard 0}
 set rw 0; set rh 0                                       ;# half width and height of the turned cells' wells
 foreach d $rsel_row {
@@ -241,10 +474,19 @@ foreach d $rsel_row {
 }
 set mswopt {guard 1 topc 0 botc 1 viagl 100}
 set hm [lindex [half [cell [lindex $D(MSW) 0] w [lindex $D(MSW) 1] l [lindex $D(MSW) 2] nf 1 {*}$mswopt]] 0]
-set xm [+ $hm 0.3]; set yr [+ $rh 0.3]                   ;# MSW, the strap switch, left of the row
+set nr [llength $rsel_row]
+set yr [expr {$yD + 0.6 + $rh}]
+# x of each divider PMOS: that of the MIM across it (top plate on its source, bottom plate on its drain); the
+# dummies one pitch beyond the ends
 set i 0
 foreach d $rsel_row {
-  set u R$i; set xr($i) [expr {$xm + $hm + 1.4 + $rw + $i * (2 * $rw + 1.4)}]   ;# wells 1.4 um apart
+  foreach {n w l t b} $caps { if {$n in $cap_row && $t eq $N($d,s) && $b eq $N($d,d) && $t ne $b} { set xr($i) [lindex $CX($n) 0] } }
+  incr i
+}
+set rp [expr {$xr(2) - $xr(1)}]; set xr(0) [- $xr(1) $rp]; set xr([- $nr 1]) [+ $xr([- $nr 2]) $rp]
+set i 0
+foreach d $rsel_row {
+  set u R$i
   unit $u $d $xr($i) $yr 1 90 $ropt
   lassign [S $u 0] - - bx0 by0 bx1 by1; lassign [S $u 1] - - tx0 ty0 tx1 ty1; lassign [G $u 1] - - gx0 gy0 gx1 gy1
   rect m1 [- $tx1 0.1] [- $ty0 0.03] [+ $gx1 0.03] [+ $ty1 0.03]; rect m1 [- $gx0 0.03] [- $gy1 0.1] [+ $gx1 0.03] [+ $ty1 0.03]
@@ -261,148 +503,166 @@ foreach d $rsel_row {
   }
   incr i
 }
-set yC [tracks C $chanC [expr {$yr + $rh + 0.9}]]
-# chain N1..N6, X: drain (top strip) of each device to the source (bottom strip) of the next, in m2 through the gap
-# between the wells; a node that leaves the row goes on up to its track in channel C (VSTO, N2, X)
-for {set i 0} {$i < [llength $rsel_row] - 1} {incr i} {
+# chain: drain (top strip) of each device to the source (bottom strip) of the next, in m2 through the gap between
+# the wells, and on down to the node's track in channel D
+for {set i 0} {$i < $nr - 1} {incr i} {
   set a $i; set b [+ $i 1]; set net $N([lindex $rsel_row $b],s)
   if {$N([lindex $rsel_row $a],d) ne $net} continue
   lassign [S R$a 1] - ty; lassign [S R$b 0] - by
   set x0 [- $xr($a) 0.25]; set x1 [- $xr($b) 0.25]; set g [expr {($xr($a) + $xr($b)) / 2.}]
   via1 $x0 $ty; via1 $x1 $by
   rect m2 [- $x0 0.1] [- $ty 0.1] [+ $g 0.1] [+ $ty 0.1]; rect m2 [- $g 0.1] [- $by 0.1] [+ $x1 0.1] [+ $by 0.1]
-  set top [expr {[info exists T(C,$net)] ? $T(C,$net) : $ty}]
-  vseg $net $g [- $by 0.1] [+ $top 0.1] 0.1
-  if {[info exists T(C,$net)]} { via2 $g $top; lappend X(C,$net) $g }
+  vseg $net $g [- $T(D,$net) 0.1] [+ $ty 0.1] 0.1
+  via2 $g $T(D,$net); lappend X(D,$net) $g
 }
-# drains that end the chain (MD7's VSS, the right dummy's VSTO) up to channel C
-foreach i [list [expr {[llength $rsel_row] - 2}] [expr {[llength $rsel_row] - 1}]] {
-  lassign [S R$i 1] x y; drop [- $x 0.25] $y C $N([lindex $rsel_row $i],d)
+# drains that end the chain (MD7's VSS, the right dummy's VSTO) down to channel D, beside the chain's stubs
+foreach i [list [expr {$nr - 2}] [expr {$nr - 1}]] {
+  lassign [S R$i 1] x y; drop [+ $x 0.3] $y D $N([lindex $rsel_row $i],d)
 }
-# MSW (strap switch): source VSTO, drain N2, gate STRAP, well VSTO, all to channel C (from the table)
-unit MSW MSW $xm [expr {$yr + $rh - 2.0}] 1 0 $mswopt
-foreach t {d g s b} { route MSW $t $CH(MSW,$t) }
+# MSW (strap switch) left of the row: every terminal down to channel D
+set xm [expr {$xr(0) + $rw + 1.4 + $hm + 0.3}]                ;# wells 1.4 um apart
+unit MSW MSW $xm $yr 1 0 $mswopt
+foreach t {d g s b} { route MSW $t D }
+set yC [tracks C $chanC [expr {$yr + $rh + 0.6}]]
 
-# ---- sense row: one finger per unit, gate contacts at the bottom on the X strap, a dummy DS at each end (its
-# diffusion aligned with the row's), diffusions 0.28 um apart, one p-tap ring (VSS) round the row.
-lassign $D([lindex $sense_half 0]) m w l; set real [cell $m w $w l $l nf 1 guard 0 topc 0 botc 1]
-lassign $D(DS) m w l; set dumm [cell $m w $w l $l nf 1 guard 0 topc 1 botc 0]
-set dy [expr {[lindex $VI($real) 1 1] - [lindex $VI($dumm) 1 1]}]
-set sp_s [expr {[lindex [lsort -real -index 0 $VI($real)] end 2] - [lindex [lsort -real -index 0 $VI($real)] 0 0] + 0.39}]
-set sense [concat DS $sense_half $sense_centre [lreverse $sense_half] DS]
-set ys [expr {$yC - $pitch + 0.8 - [tcl::mathfunc::min {*}[lmap r $VI($real) {lindex $r 1}]]}]
-set n [llength $sense]
-for {set i 0} {$i < $n} {incr i} {
-  set d [lindex $sense $i]; set x [expr {$xc + ($i - ($n - 1) / 2.) * $sp_s}]
-  if {$N($d,s) eq $N($d,d)} {
-    # dummy: gate contact (at its top) joined to its right strip; both strips to VSS in channel C
-    unit S$i $d $x [+ $ys $dy] 1 0 {guard 0 topc 1 botc 0}
-    lassign [G S$i 0] - gy gx0 gy0 gx1 gy1; lassign [S S$i 1] - - sx0 sy0 sx1 sy1
-    rect m1 [- $gx0 0.06] [- $gy0 0.03] [+ $sx1 0.03] [+ $gy1 0.03]; rect m1 [- $sx0 0.03] [- $sy1 0.1] [+ $sx1 0.03] [+ $gy1 0.03]
-    route S$i s C; route S$i d C
-  } else {
-    unit S$i $d $x $ys 1 0 {guard 0 topc 0 botc 1}
-  }
-}
-# X: the gate strap under the real fingers, out past the left dummy, down to channel C
-lassign [G S1 0] - gy gx0 gy0; lassign [G S[expr {$n - 2}] 0] - - - - gx1 gy1
-set xs [- [lindex [S S0 0] 0] 1.0]
-rect m1 [- $xs 0.13] [- $gy0 0.03] [+ $gx1 0.06] [+ $gy1 0.03]
-drop $xs $gy C $N([lindex $sense 1],g)
-# ring (VSS), its bottom side down to channel C
-set rx0 [- $xs 0.8]; set rx1 [+ [lindex [S S[expr {$n - 1}] 1] 0] 1.0]
-set ry0 [- $gy0 0.55]; set ry1 [+ [lindex [G S0 0] 5] 0.55]
-ring p $rx0 $ry0 $rx1 $ry1 {viagb 100}
-drop [+ $rx0 0.4] $ry0 C VSS
-set yB [tracks B $chanB [+ $ry1 0.8]]
-# fingers: sources down to VSS in channel C, drains up to their tracks in channel B (C1, C2, H1, H2)
-for {set i 1} {$i < $n - 1} {incr i} { route S$i s C; route S$i d B }
-
-# ---- logic row: each device in its own guard ring (n-tap for PMOS, p-tap for NMOS), gate contact at the bottom;
-# wells 1.3 um apart, NMOS rings 0.4 um, NMOS to PMOS 0.6 um. Every terminal to the channel of the device table.
-set hl 0
-foreach dev [concat $logic_left $logic_right] {
-  lassign $D($dev) m w l; set hl [expr {max($hl, [lindex [half [cell $m w $w l $l nf 1 guard 1 topc 0 botc 1 viagl 100]] 1])}]
-}
-set yl [expr {$yB - $pitch + 0.3 + $hl}]
-foreach side [list $logic_left $logic_right] sgn {-1 1} {
-  set x $xc; set prev 0; set pt ""
-  foreach dev $side {
-    lassign $D($dev) m w l; set t [string range $m 0 3]
-    set c [cell $m w $w l $l nf 1 guard 1 topc 0 botc 1 viagl 100]
-    set hw [expr {abs([lindex [lsort -real -index 0 $RG($c)] 0 0]) + 0.18}]   ;# half width to the well edge
-    set g [expr {$pt eq "" ? 0.5 : ($t ne $pt ? 0.6 : ($t eq "pfet" ? 1.3 : 0.4))}]
-    set x [expr {$x + $sgn * ($prev + $g + $hw)}]; set prev $hw; set pt $t
-    unit L$dev $dev $x $yl 1 0 {guard 1 topc 0 botc 1 viagl 100}
-  }
-}
-set yA [tracks A $chanA [expr {$yl + $hl + 0.7}]]
-foreach dev [concat $logic_left $logic_right] { foreach t {d g s b} { route L$dev $t $CH($dev,$t) } }
-
-# ---- top devices in deep n-well: islands A B B A (section 2), p-well edges 1.6 um apart (an n-well strip
-# 1.0 um wide between them). In each island: a gate strap (m1) over the gate contacts and the source strips, the
-# island's ring (its body) onto it; drain strips down to one m1 bus under all islands.
-set mtopt {guard 1 topc 1 botc 0 viagt 100}
-set sp 1.6; set wt [expr {-$sp}]; set vy 0
-foreach {u d strips gates} $mt_islands {
-  # an island that ends on a drain strip gets room inside its ring for the dummy poly
-  set o($u) [expr {[lindex $strips 0] eq "d" || [lindex $strips end] eq "d" ? {set_x_to_guard 1.0} : {}}]
-  lassign $D($d) m w l
-  set c [cell $m w $w l $l nf [llength $gates] {*}$mtopt {*}$o($u)]
-  lassign [half $c] hT($u) h; set vy [expr {max($vy, $h)}]      ;# half width and height to the p-well edge
-  set wt [expr {$wt + 2 * $hT($u) + $sp}]
-}
-# 4.5 um from the logic row's n-wells to the deep n-well, which lies 1.5 um outside the islands
-set yT [expr {max($yA - $pitch + 1.0, $yl + $hl + 4.6) + 1.5 + $vy}]
-set x [expr {$xc - $wt / 2.}]
-foreach {u d strips gates} $mt_islands { set xT($u) [+ $x $hT($u)]; set x [expr {$x + 2 * $hT($u) + $sp}] }
-set yvb [expr {$yT - $vy - 0.5}]                       ;# the drain (VSTO) bus under the islands
-foreach {u d strips gates} $mt_islands {
-  unit T$u $d $xT($u) $yT [llength $gates] 0 [concat $mtopt $o($u)]
-  set first ""; set zx {}
-  foreach t $gates q $P(T$u,g) { if {$t eq "g"} { if {$first eq ""} { set first $q }; lappend zx [- [gx $q 2] 0.06] [+ [gx $q 4] 0.06] } }
-  foreach t $strips q $P(T$u,s) { if {$t eq "s"} { lappend zx [- [gx $q 2] 0.03] [+ [gx $q 4] 0.03] } }
-  set sy0 [- [gx $first 3] 0.03]; set sy1 [+ [gx $first 5] 0.03]
-  rect m1 [tcl::mathfunc::min {*}$zx] $sy0 [tcl::mathfunc::max {*}$zx] $sy1
-  set zs {}
-  foreach t $strips q $P(T$u,s) {
-    if {$t eq "s"} { rect m1 [- [gx $q 2] 0.03] [gx $q 5] [+ [gx $q 4] 0.03] $sy1; lappend zs [gx $q 0] }
-    if {$t eq "d"} { rect m1 [- [gx $q 2] 0.03] [- $yvb 0.15] [+ [gx $q 4] 0.03] [gx $q 3] }
-  }
-  lassign $P(T$u,ring,t) - rty
-  set zm [lindex $zs [expr {[llength $zs] / 2}]]
-  rect m1 [- $zm 0.115] $sy0 [+ $zm 0.115] [+ $rty 0.1]
-  # dummy poly beyond an outer drain strip: 0.075 um from the diffusion, as long as the gates
-  foreach k [list 0 [expr {[llength $strips] - 1}]] e {-1 1} {
-    if {[lindex $strips $k] ne "d"} continue
-    set q [S T$u $k]; set x0 [expr {[gx $q 0] + $e * 0.22}]; set x1 [expr {[gx $q 0] + $e * 0.72}]
-    rect poly [expr {min($x0,$x1)}] [- [gx $q 3] 0.19] [expr {max($x0,$x1)}] [+ [gx $q 5] 0.19]
-  }
-  # the island's source (Z) down to its track in channel A
-  drop [lindex $zs 1] $sy0 A $N($d,s)
-}
-set bx0 [- $xT([lindex $mt_islands 0]) $hT([lindex $mt_islands 0])]
-set bx1 [+ $xT([lindex $mt_islands end-3]) $hT([lindex $mt_islands end-3])]
-rect m1 $bx0 [- $yvb 0.15] $bx1 [+ $yvb 0.15]
-# deep n-well round the islands, n-well over it with holes over the islands (ring 0.5 um outside the deep n-well
-# and 1.2 um inside), an n-tap ring on VSTO in it; the drain bus joined to the tap ring, the ring down to channel A
-set dx0 [- $bx0 1.5]; set dx1 [+ $bx1 1.5]; set dy0 [- $yT [+ $vy 1.5]]; set dy1 [+ $yT [+ $vy 1.5]]
+# ---- row A: matched NMOS in one p-well (body S) in deep n-well. One p-tap ring (S) round the units, the n-well
+# (VSTO) over the deep n-well with a hole over the ring, its own n-tap ring; both rings down to channel C.
+set aopt {guard 0 topc 0 botc 1}
+set hA 0; foreach d $rowA { lassign $D($d) m w l; set hA [expr {max($hA, -[lindex [cbox [cell $m w $w l $l nf 1 {*}$aopt]] 1])}] }
+set yA [expr {$yC + 0.5 + 0.5 + 1.2 + 0.6 + 0.6 + $hA}]
+set bbA [row A $rowA $yA $aopt 0.9]
+lassign $bbA ax0 ay0 ax1 ay1
+set px0 [- $ax0 0.6]; set py0 [- $ay0 0.6]; set px1 [+ $ax1 0.6]; set py1 [+ $ay1 0.6]
+set dx0 [- $px0 1.8]; set dy0 [- $py0 1.8]; set dx1 [+ $px1 1.8]; set dy1 [+ $py1 1.8]
 rect dnwell $dx0 $dy0 $dx1 $dy1
 rect nwell [- $dx0 0.5] [- $dy0 0.5] [+ $dx1 0.5] [+ $dy1 0.5]
-ring n [+ $dx0 0.35] [+ $dy0 0.35] [- $dx1 0.35] [- $dy1 0.35] {viagb 100}
-foreach {u d s g} $mt_islands {
-  box values [f [expr {$xT($u) - $hT($u) - 0.3}]]um [f [expr {$yT - $vy - 0.3}]]um [f [expr {$xT($u) + $hT($u) + 0.3}]]um [f [expr {$yT + $vy + 0.3}]]um
-  erase nwell
-}
-set yrb [+ $dy0 0.35]
-foreach x [list [+ $bx0 0.5] $xc [- $bx1 0.5]] { rect m1 [- $x 0.15] [- $yrb 0.1] [+ $x 0.15] $yvb }
-foreach x [list [+ $bx0 1.2] [+ $xc 0.8] [- $bx1 1.2]] { drop $x $yrb A VSTO }
+ring n [+ $dx0 0.35] [+ $dy0 0.35] [- $dx1 0.35] [- $dy1 0.35] {viagb 100}   ;# (it fills its box with n-well)
+box values [f [- $px0 0.6]]um [f [- $py0 0.6]]um [f [+ $px1 0.6]]um [f [+ $py1 0.6]]um; erase nwell
+rect pwell [- $px0 0.6] [- $py0 0.6] [+ $px1 0.6] [+ $py1 0.6]      ;# the isolated p-well (body S)
+ring p $px0 $py0 $px1 $py1 {viagb 100}                ;# drawn after the wells: n-well over a p-tap turns it into an n-tap
+drop [+ $px0 0.4] $py0 C $N([lindex $rowA 0],b)
+drop [+ $dx0 0.75] [+ $dy0 0.35] C VSTO
+set yB [tracks B $chanB [+ $dy1 1.0]]
+routerow A $rowA $dirA C B
 
-# ---- risers (m4) outside the rows, at both sides: VSTO between channels A and C, VSS between B and C
-select top cell; lassign [box values] bx0 - bx1 -; select clear                ;# everything drawn so far
-set xl [expr {$bx0 / 200. - 1.0}]; set xh [expr {$bx1 / 200. + 1.0}]
-riser VSTO $xl A C; riser VSTO $xh A C
-riser VSS [+ $xl 0.8] B C; riser VSS [- $xh 0.8] B C
+# ---- row B: matched PMOS (gates on PM) in one n-well on VSTO, an n-tap ring round them; all down to channel B
+set bopt {guard 0 topc 0 botc 1}
+set hB 0; foreach d $rowB { lassign $D($d) m w l; set hB [expr {max($hB, -[lindex [cbox [cell $m w $w l $l nf 1 {*}$bopt]] 1])}] }
+set yG [tracks G $chanG [+ $yB 1.0]]
+set yBr [expr {$yG + 0.6 + 1.0 + $hB}]
+set bbB [row Q $rowB $yBr $bopt 0.9]
+routerow Q $rowB $dirB G E
+lassign $bbB qx0 qy0 qx1 qy1
+set nx0 [- $qx0 0.6]; set ny0 [- $qy0 0.6]; set nx1 [+ $qx1 0.6]; set ny1 [+ $qy1 0.6]
+rect nwell [- $nx0 0.4] [- $ny0 0.4] [+ $nx1 0.4] [+ $ny1 0.4]
+ring n $nx0 $ny0 $nx1 $ny1 {viagb 100}
+drop [+ $nx0 0.4] $ny0 G $N([lindex $rowB 0],b)
+set yE [tracks E $chanE [+ $ny1 1.2]]
+
+# ---- logic row: each unit in its own guard ring (n-tap for PMOS, p-tap for NMOS), gate contact at the bottom;
+# wells 1.3 um apart, NMOS rings 0.4 um, NMOS to PMOS 0.6 um. Terminals up or down as dirL says.
+set lopt {guard 1 topc 0 botc 1 viagl 100}
+set logic [concat [lreverse $logic_left] $logic_mid $logic_right]
+set hl 0; set tot 0; set prev 0; set pt ""
+foreach dev $logic {
+  lassign $D($dev) m w l; set t [string range $m 0 3]
+  set c [cell $m w $w l $l nf 1 {*}$lopt]
+  set hl [expr {max($hl, -[lindex [cbox $c] 1])}]
+  set hw($dev) [expr {abs([lindex [lsort -real -index 0 $RG($c)] 0 0]) + 0.18}]
+  set g [expr {$pt eq "" ? 0 : ($t ne $pt ? 0.6 : ($t eq "pfet" ? 1.3 : 0.4))}]
+  set tot [expr {$tot + $prev + $g + $hw($dev)}]; set prev $hw($dev); set pt $t
+}
+set tot [+ $tot $prev]
+set yl [expr {$yE + 0.6 + $hl}]
+set x [expr {$xc - $tot / 2.}]; set prev 0; set pt ""; set i 0
+foreach dev $logic {
+  lassign $D($dev) m w l; set t [string range $m 0 3]
+  set g [expr {$pt eq "" ? 0 : ($t ne $pt ? 0.6 : ($t eq "pfet" ? 1.3 : 0.4))}]
+  set x [expr {$x + $prev + $g + $hw($dev)}]; set prev $hw($dev); set pt $t
+  unit L$i $dev $x $yl 1 0 $lopt
+  incr i
+}
+set hlt 0; foreach dev $logic { lassign $D($dev) m w l; set hlt [expr {max($hlt, [lindex [cbox [cell $m w $w l $l nf 1 {*}$lopt]] 3])}] }
+set yF [tracks F $chanF [expr {$yl + $hlt + 0.6}]]
+set i 0
+foreach dev $logic { foreach {t dir} $dirL { route L$i $t [expr {$dir eq "u" ? "F" : "E"}] }; incr i }
+
+# ---- MZT: mzt_cells kit cells of MU(MZT)/mzt_cells fingers each, side by side in their p-tap rings (VSS). In each:
+# a gate strap (m1) over the gate contacts and the source strips, the ring onto it; drain strips down to one m1
+# bus (S) under the cells, which goes down to channel F; the left source strip down to VSS in channel F.
+set topt {guard 1 topc 1 botc 0 viagt 100}
+set nft [expr {$MU(MZT) / $mzt_cells}]
+lassign $D(MZT) m w l; set ct [cell $m w $w l $l nf $nft {*}$topt]
+lassign [cbox $ct] tx0 ty0 tx1 ty1
+set yT [expr {$yF + 1.3 - $ty0}]
+set yvb [expr {$yT + $ty0 - 0.5}]
+set x [expr {$xc - ($mzt_cells * ($tx1 - $tx0) + ($mzt_cells - 1) * 1.0) / 2. - $tx0}]
+set bus {}
+for {set k 0} {$k < $mzt_cells} {incr k} {
+  set u T$k; unit $u MZT $x $yT $nft 0 $topt
+  set zx {}
+  foreach q $P($u,g) { lappend zx [- [gx $q 2] 0.06] [+ [gx $q 4] 0.06] }
+  set first [lindex $P($u,g) 0]
+  set sy0 [- [gx $first 3] 0.03]; set sy1 [+ [gx $first 5] 0.03]
+  set j 0; set zs {}
+  foreach q $P($u,s) {
+    if {$j % 2 == 0} { lappend zx [- [gx $q 2] 0.03] [+ [gx $q 4] 0.03]; rect m1 [- [gx $q 2] 0.03] [gx $q 5] [+ [gx $q 4] 0.03] $sy1; lappend zs $q } \
+    else { rect m1 [- [gx $q 2] 0.03] [- $yvb 0.15] [+ [gx $q 4] 0.03] [gx $q 3]; lappend bus [gx $q 0] }
+    incr j
+  }
+  rect m1 [tcl::mathfunc::min {*}$zx] $sy0 [tcl::mathfunc::max {*}$zx] $sy1
+  lassign $P($u,ring,t) - rty
+  set zm [gx [lindex $zs [expr {[llength $zs] / 2}]] 0]
+  rect m1 [- $zm 0.115] $sy0 [+ $zm 0.115] [+ $rty 0.1]
+  if {$k == 0} { set q [lindex $zs 0]; drop [gx $q 0] [gx $q 1] F $N(MZT,s) }
+  set x [expr {$x + ($tx1 - $tx0) + 1.0}]
+}
+set bus [lsort -real $bus]
+rect m1 [- [lindex $bus 0] 0.2] [- $yvb 0.15] [+ [lindex $bus end] 0.2] [+ $yvb 0.15]
+drop [lindex $bus [expr {[llength $bus] / 2}]] $yvb F $N(MZT,d)
+
+# ---- MIMs above the MZT row (cap_top), side by side centred on xc, wired down to channel F
+set tot 0; set ctl {}
+foreach n $cap_top {
+  lassign $CP($n) w l; set c [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $l]
+  if {![info exists CAPDONE($c)]} { load $c; save $c; load core; set CAPDONE($c) 1 }
+  lassign [capgeo $c] x0 x1 y0 y1 tp bp; lappend ctl $n $c $x0 $x1 $y0 $tp $bp; set tot [expr {$tot + $x1 - $x0 + 2.0}]
+}
+lassign $P(T0,ring,t) - rty
+set x [expr {$xc - ($tot - 2.0) / 2.}]
+foreach {n c x0 x1 y0 tp bp} $ctl {
+  set cx [- $x $x0]; set cy [expr {$rty + 2.0 - $y0}]
+  box values [f $cx]um [f $cy]um [f $cx]um [f $cy]um
+  getcell $c child 0 0 parent [f $cx]um [f $cy]um
+  identify $n
+  lassign $CP($n) - - nt nb
+  lassign $tp a0 b0 a1 b1; drop4 [expr {$cx + ($a0 + $a1) / 2.}] [expr {$cy + $b0 + 0.5}] F $nt
+  lassign $bp a0 b0 a1 b1; drop4 [expr {$cx + ($a0 + $a1) / 2.}] [expr {$cy + $b0 + 0.5}] F $nb
+  set x [expr {$x + $x1 - $x0 + 2.0}]
+}
+
+# ---- risers (m4) between channels, over the rows, near their nets' pins
+select top cell; lassign [box values] bx0 - bx1 -; select clear
+set nets {}
+foreach key [array names T] { lassign [split $key ,] ch net; if {$net ni $nets} { lappend nets $net } }
+set lefts {}; set rights {}
+foreach net [lsort $nets] {
+  set k 0; foreach key [array names T *,$net] { if {[lindex [split $key ,] 1] eq $net} { incr k } }
+  if {$k < 2} continue
+  if {$net in $right_nets} { lappend rights $net } elseif {[string index $net end] eq "1"} { set lefts [linsert $lefts 0 $net] } else { lappend lefts $net }
+}
+# each riser near the middle of its net's pins; D2's nets at the mirror image of D1's where that is free
+proc pinmean {net} { set xs {}; foreach key [array names ::T *,$net] { if {[lindex [split $key ,] 1] eq $net} { lappend xs {*}$::X($key) } }
+  expr {[tcl::mathfunc::max {*}$xs] / 2. + [tcl::mathfunc::min {*}$xs] / 2.} }
+set done {}
+foreach net [concat $lefts $rights] {
+  if {$net in $done} continue
+  set xr1 [riser $net [pinmean $net]]; lappend done $net
+  if {[string index $net end] eq "1"} {
+    set twin [string range $net 0 end-1]2
+    if {$twin in $rights} { riser $twin [expr {2 * $xc - $xr1}]; lappend done $twin }
+  }
+}
 drawtracks
 
 # ---- ports: labels on their tracks (m3), in the schematic's order

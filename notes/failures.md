@@ -452,3 +452,22 @@ Figures from `signoff run signoff/core.toml` and from decks on its extracted net
 ### L4. D1 and D2 had unequal parasitics
 - Symptom: with MT2 as one 10-finger island, Z1 carried 53 fF and Z2 41 fF.
 - Fix: each MT as two mirrored 5-finger islands (A B B A): 53.4 and 55.0 fF.
+
+### L5. The third design's drawing: p-wells, taps and DRC
+- Row A's NMOS were not extracted (LVS found no MS1, MP2 or MK and row A's bodies on VSS): the kit's device cells
+  drawn without a guard ring bring no p-well, so inside the deep n-well nothing made an isolated p-well. Fix: p-well
+  painted over the hole in the n-well.
+- S shorted to VSTO in LVS: the kit's n-tap guard ring fills its whole box with n-well, and drawn after the hole was
+  erased it refilled it. Fix: n-ring first, then the hole, then p-well, then the p-ring.
+- capm.11 and capm.2b_a: tracks 1.0 um above the MIM plates (1.34 um needed from capm); they start 1.6 um above
+  now. nwell.2a: MSW's well 1 um from the dummy's well; 1.4 um now.
+
+### L6. The third design's extracted trip stuck at 1.45 V at ss 0 C
+- Symptom: DET1 rose only at the top of the ramp (1.45 V); wiring 798 fF, Z1 47.6 fF, Z2 28.4 fF.
+- Cause: risers at the block's edges made 70-130 um tracks. On the 0.03 mV/us ramp each divider node's load to VSS
+  lowers its tap's share (the MIM ladder, not the PMOS diodes, sets the ratio there), and Z's capacitance slows its
+  fall at pA. Deleting only the divider nodes' wiring capacitance to VSS moved the trip from 1.372 V to 1.161 V.
+- Fix: MIMs under their divider PMOS, CB beside its K devices, risers near their pins, Z1 and Z2 on one track height
+  (1.45 to 1.378 V); m2 plates on VSTO under the bottom plates of CD0-CD4 (N1-N5), which offset the nodes' load to
+  VSS by a load to VSTO (1.378 to 1.211 V). Open: Z1's 16 fF still costs about 75 mV at ss, and S carries 40 fF from
+  the p-well on the deep n-well.
