@@ -13,7 +13,7 @@ CORNER ?= tt
 TEMP ?= 27
 VDD ?= 0.3
 
-.PHONY: all netlist block test clean layout
+.PHONY: all netlist block test clean layout crossings
 
 # CI: every netlist and the core's layout, the whole sign-off run of each configuration (the drawn core alone,
 # then the whole IP), the pending list and the run's time (DR13). The verdict is signoff's last line; `signoff
@@ -68,3 +68,8 @@ clean:
 PYTHON_EXE ?= python3
 doc/core_layout.png: build/layout/core.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< $@ 900 820
+
+# the crossing runs (outside CI; results in doc/crossings.md): each block's shortest sign-off bench at the corners
+# of bench/crossings.toml, one run folder each under build/signoff/crossings.sim.BENCH
+crossings: netlist layout
+	for b in det strapmid startup pump drain; do signoff sim bench/crossings.toml $$b -j 2 || exit 1; done
