@@ -7,7 +7,8 @@
 * VIN + 0.3 V while both outputs are at most 0.1 V(VSTO) (DR1). t_ready_us is printed only if both open
 * ratios stayed at most 0.1 from VIN + 0.3 V to D1 - 20 mV, the pass switch closed first, and it is still
 * closed over the 1 us after the load closed (DR2, DR3). pass_late_mv is VSTO when the pass switch closes less
-* D1's trip (R1); vsto_max_v, vpsc_max_v and vdev_max_v are the run's peaks (DR5, R2).
+* D1's trip (R1); vsto_max_v, vpsc_max_v and vdev_max_v are the run's peaks (DR5, R2); pin_min_v is the lowest
+* level of the pump's input node PIN.
 .include spice/narkick.spice
 .include bench/ip.inc
 .param strap=1 tegon=0
@@ -17,7 +18,7 @@ Vfctl fctl 0 dc 1
 * the run's event: storage over 0.5 V and the load switch closed
 Bdone done 0 V = (v(vsto) > 0.5) && (v(vload) > 0.9 * v(vsto)) ? 1 : 0
 .save v(vsto) v(vin) v(vctl) v(vload) v(xdut.vpsc) v(xdut.det1) v(xdut.det2) v(cnt) v(done)
-.save v(larm) v(l09) v(lhalf) v(rctl) v(rld) v(dpsc) v(vhi) v(vlo)
+.save v(larm) v(l09) v(lhalf) v(rctl) v(rld) v(dpsc) v(vhi) v(vlo) v(xdut.xpump.pin)
 * the widest span across a device: the pass and load switches and their level shifters reach from VPSC
 * (or VSTO) down to VSS, VCTL and VLOAD; every other device of the IP sits within one clock swing (VIN)
 * of its own stage (pump and psc flying nodes) or between VSS and VSTO
@@ -60,6 +61,8 @@ meas tran vhi max v(vhi)
 meas tran vlo min v(vlo)
 let vdev_max_v = vhi - vlo
 echo "vdev_max_v = $&vdev_max_v"
+* the pump's input node behind its 550 kOhm feed: pulled under VSS while the pump runs fast (notes/failures.md)
+meas tran pin_min_v min v(xdut.xpump.pin)
 echo "d1_v = $d1s"
 * a run whose load closed before VSTO reached D1 - 20 mV has no open-ratio window: t_ready_us is withheld
 if vsto_max_v < $lw2s

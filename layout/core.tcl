@@ -46,7 +46,7 @@ set devices {
   MPZ1  pfet_01v8       2     0.5   3   Z1    PM    VSTO  VSTO
   MPH1  pfet_01v8       2     0.5   1   Z1    PM    H1    VSTO
   MPZ2  pfet_01v8       2     0.5   2   Z2    PM    VSTO  VSTO
-  MPH2  pfet_01v8       2     0.5   2   Z2    PM    H2    VSTO
+  MPH2  pfet_01v8       2     0.5   1   Z2    PM    H2    VSTO
   DB    pfet_01v8       2     0.5   2   VSTO  VSTO  VSTO  VSTO
   MPW1  pfet_01v8       1     0.5   1   H1    Y1    VSTO  VSTO
   MP31  pfet_01v8       1     0.5   1   Y1    Z1    VSTO  VSTO

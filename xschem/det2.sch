@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {det2 (D2): cascode MK 1 unit, reference mirror MPZ 2 units, hysteresis MPH 2 units: its offset from its own stack and mirror sizes.} -400 -700 0 0 0.25 0.25 {}
+T {det2 (D2): cascode MK 1 unit, reference mirror MPZ 2 units, hysteresis MPH 1 unit: its offset from its own stack and mirror sizes.} -400 -700 0 0 0.25 0.25 {}
 T {Z falls when the cascode share of the sense current exceeds the mirrored reference; MP3 then lifts Y, two inverters drive DET, and Y switches off MPH} -400 -670 0 0 0.25 0.25 {}
 T {(hysteresis). Every node stays within VSS..VSTO (<= 1.45 V): no device sees over 1.8 V.} -400 -640 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 -380 0 0 {name=p1 lab=VSTO}
@@ -23,7 +23,7 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=Z}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=N4}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=C}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=S}
-T {cascode share of the sense current: 1 of the 6 units on C (D2: 1/6 beside MK0 3/6; with Z1 low it trips at I(MS1) = 1 + 4 x 4/3 of I(MP2), 1.58 x D1)} 40 -10 0 0 0.15 0.15 {}
+T {cascode share of the sense current: 1 of the 6 units on C (D2: 1/6 beside MK0 3/6 and D1 2/6); D2 trips where that share meets its 3-unit reference (MPZ 2 + MPH 1), above D1 whose 2/6 meets 4 units (with Z1 low MK1 no longer takes its share, which moves D2 further up): D2 - D1 61 mV and 86 mV at the two straps, det bench, tt 70 C, extracted} 40 -10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=MPZ W=2 L=0.5 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -33,7 +33,7 @@ C {devices/lab_pin.sym} 680 0 0 0 {name=l6 lab=PM}
 C {devices/lab_pin.sym} 720 -30 0 0 {name=l7 lab=VSTO}
 C {devices/lab_pin.sym} 720 0 0 0 {name=l8 lab=VSTO}
 T {reference mirror output, 2 units (of MPM 3): Z stays high while the sense share is below it} 740 -10 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MPH W=2 L=0.5 nf=1 mult=2
+C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MPH W=2 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -41,7 +41,7 @@ C {devices/lab_pin.sym} 1420 30 0 0 {name=l9 lab=Z}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l10 lab=PM}
 C {devices/lab_pin.sym} 1420 -30 0 0 {name=l11 lab=H}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l12 lab=VSTO}
-T {hysteresis: 2 more unit(s) of reference while DET is low (switched off by Y): the falling trip sits n Vt ln(1 + 2/2) x N lower} 1440 -10 0 0 0.15 0.15 {}
+T {hysteresis: 1 more unit of reference while DET is low (switched off by Y): the falling trip sits n Vt ln(1 + 1/2) x N lower; 1 unit, not 2: with 2, D2 sat about 185 mV above D1 at the 1.2 V strap and the hand-over at tt 0.3 V took 1189 us (the pump nears its limit there)} 1440 -10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=MPW W=1 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
