@@ -3,9 +3,10 @@
 *
 * One core instance, both straps in the run (alterparam keeps the run's mismatch draw). Every transient starts
 * from every node at 0 V (uic: a defined state, no operating point to fall back on) and brings VSTO up at
-* 50 mV/us, the fastest slope of the 50 pF cold start. For each strap:
-*   .dc sweeps of VSTO up from 0.2 V and down from 1.5 V, 1 mV steps, printed as d1dc_09_v ... (DC
-*       solutions of two bistable detectors land in either state at some corners: they are shown, not judged);
+* 50 mV/us, the fastest slope of the 50 pF cold start. No .dc sweep: in the sign-off's simulator mode a sweep of
+* this core took a minute (gmin stepping at each point of two bistable detectors), and its solutions land in
+* either state; bench/block/core.sp prints the DC trips. Each figure that crosses analyses is kept as a shell
+* variable (each analysis makes a new plot). For each strap:
 *   rising trips: VSTO up to 0.6 V (both detectors low), held 20 us, then up at 0.03 mV/us (300 nA into 10 nF,
 *       the hand-over rate of the product) until DET2 is high; falling trips: VSTO up to 1.45 V, held 200 us
 *       (both detectors high), then down at 0.03 mV/us until DET1 is low. A trip is VSTO where DET crosses
@@ -21,7 +22,7 @@
 .param vr0=0.6 vr1=1.45 slew=30 thold=20u
 * from 0 V at 50 mV/us to vr0, held thold, then to vr1 at slew (V/s)
 .param t1={vr0 / 50k}
-Vsto vsto 0 dc 0 PWL(0 0 {t1} {vr0} {t1 + thold} {vr0} {t1 + thold + abs(vr1 - vr0) / slew} {vr1})
+Vsto vsto 0 dc 0 PWL(0 0 {t1} {vr0} {t1 + thold} {vr0} {t1 + thold + abs(vr1 - vr0) / slew + 1n} {vr1})
 xcore vsto 0 strap det1 det2 core
 Rsth strap vsto {1k + (1 - strap) * 1T}
 Rstl strap 0 {1k + strap * 1T}
@@ -38,13 +39,6 @@ Bhi1 hi1 0 V = v(det1) > 0.9 * v(vsto) ? 1 : 0
 set num_threads=1
 foreach s 0 1
   alterparam strap = $s
-  reset
-  dc vsto 0.2 1.5 1m
-  meas dc d1r find v(vsto) when v(det1)=v(lhalf) rise=1
-  meas dc d2r find v(vsto) when v(det2)=v(lhalf) rise=1
-* each analysis makes a new plot: its figures go on as shell variables
-  set d1dc_$s = $&d1r
-  set d2dc_$s = $&d2r
 * rising trips: 0 -> 0.6 V at 50 mV/us, held 20 us, then -> 1.45 V at 0.03 mV/us, until DET2 is high
   alterparam vr0 = 0.6
   alterparam vr1 = 1.45
@@ -52,7 +46,7 @@ foreach s 0 1
   reset
   delete all
   stop when v(hi2) > 0.5
-  tran 2u 30m 0 1u uic
+  tran 2u 30m 0 20u uic
 * a detector that never switched gets no trip (the rows that need it then go unmeasured); the others stand
   meas tran hmax max v(hi1)
   if hmax > 0.5
@@ -71,7 +65,7 @@ foreach s 0 1
   reset
   delete all
   stop when v(lo1) > 0.5
-  tran 2u 30m 0 1u uic
+  tran 2u 30m 0 20u uic
   meas tran lmax max v(lo1)
   let th_end = 1.45 / 50k + 200u
   meas tran hi1h find v(hi1) at=th_end
@@ -104,10 +98,6 @@ if $?d1f_1
   echo "d1f_12_v = $d1f_1"
   echo "d2f_12_v = $d2f_1"
 end
-echo "d1dc_09_v = $d1dc_0"
-echo "d2dc_09_v = $d2dc_0"
-echo "d1dc_12_v = $d1dc_1"
-echo "d2dc_12_v = $d2dc_1"
 if $?d1r_0 & $?d2r_0 & $?d1r_1 & $?d2r_1
   let g09 = ($d2r_0 - $d1r_0) * 1000
   let g12 = ($d2r_1 - $d1r_1) * 1000
