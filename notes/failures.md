@@ -38,6 +38,17 @@ named, on the commit that met the failure, and from the sign-off runs named in t
   in either state (core entry 5). Fix: trips come from ramps at the 10 nF rate (0.03 mV/us), in the det bench and
   in the core copy that sets the whole-IP benches' hold points; the .dc figures are printed beside them.
 
+- **The det bench ran out of its minutes on the extracted core.** Symptom: `signoff sim signoff/narkick.toml det
+  --corner tt` stopped at tt 0 C after its 3 minutes. Cause: its four .dc sweeps took about a minute each in the
+  sign-off's simulator mode (ngbehavior=hsa: gmin stepping at each point of two bistable detectors), against half
+  a second each in ngspice's default mode; the transients took seconds. Fix: no .dc sweep in the det bench (its
+  solutions land in either state and were only shown; bench/block/core.sp prints the DC trips); the run takes
+  about 10 s.
+- **A stale pump netlist in a copy of the tree.** Symptom: a whole sign-off run in a copied tree simulated the
+  previous pump (no RP) and printed "no such vector as v(xdut.xpump.pin)". Cause: the copy kept an older
+  build/netlist/pump.spice whose time stamp was newer than the copied schematic's (rsync keeps times), so make did
+  not rebuild it. Fix: sign-off runs go on a fresh clone (as CI does), never on a copy with an old build/.
+
 ## Ring and pump
 
 Each entry: symptom, cause, fix (or status). Figures come from `make -C /work/main block B=... WITH=...`
