@@ -436,6 +436,19 @@ of the devices alone (build/, not committed).
 - Fix: bench/det.sp takes falling trips only after a hold with both detectors high; bench/block/core.sp takes them
   after the hold (`td=`).
 
+### 29. Holds below the slow-ramp trip fire the third design (open, found on the extracted core)
+- Symptom: in sign-off run S2 the pump bench (VSTO held at 1.0 V, 1.2 V strap) saw a detector high at tt, ff and fs
+  0 C, and the drain bench (held at D1 - 20 mV) saw DET1 high at ss 70 C (both straps) and fs 70 C (0.9 V strap);
+  the cold start's pass switch closed 80-167 mV below D1 at ff and sf 0 C, 0.4 V. The drain row, met in S1 with the
+  first cut, is missed there.
+- Cause: entry 21: at DC the comparison runs near the LVT off-current floor, and at 0.03 mV/us the ramp-proportional
+  part of the tail (CB, 4 C dV/dt = 24 pA) is as large as the zero-Vgs part (about 1 pA at 0 C): the trip depends
+  on the slope, and a hold sits below the slope's trip.
+- Tried: CB 50 fF instead of 200 fF (`signoff sim signoff/narkick.toml det --corner ss` and `drain --corner ss` on a
+  clone with that change): D1 0.749 V (0.9 V strap) and 1.416 V (1.2 V strap) at ss 0 C, and DET1 still high in the
+  ss 70 C drain holds; not kept. Open: a tail bias with a weak temperature coefficient (about 100x the LVT
+  off-current at 0 C), so that DC and slow-ramp trips agree.
+
 ## Core layout
 
 Figures from `signoff run signoff/core.toml` and from decks on its extracted netlist (build/).
