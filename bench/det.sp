@@ -8,8 +8,8 @@
 * either state; bench/block/core.sp prints the DC trips. Each figure that crosses analyses is kept as a shell
 * variable (each analysis makes a new plot). For each strap:
 *   rising trips: VSTO up to 0.6 V (both detectors low), held 20 us, then up at 0.03 mV/us (300 nA into 10 nF,
-*       the hand-over rate of the product) until DET2 is high; falling trips: VSTO up to 1.45 V, held 200 us
-*       (both detectors high), then down at 0.03 mV/us until DET1 is low. A trip is VSTO where DET crosses
+*       the hand-over rate of the product) until both detectors are high; falling trips: VSTO up to 1.45 V, held 200 us
+*       (both detectors high), then down at 0.03 mV/us until both are low. A trip is VSTO where DET crosses
 *       V(VSTO)/2. Printed:
 *   d1_09_v d2_09_v d1_12_v d2_12_v            rising trips, strap to VSS (0.9 V) and to VSTO (1.2 V)
 *   d1f_09_v d2f_09_v d1f_12_v d2f_12_v        falling trips (DR2: D2's above D1's)
@@ -30,22 +30,27 @@ Bhalf lhalf 0 V = 0.5 * v(vsto)
 Bhi2 hi2 0 V = v(det2) > 0.9 * v(vsto) ? 1 : 0
 * DET1 low after the hold (the falling ramp's end; DET1 is low, too, before it first rises)
 Blo1 lo1 0 V = (time > {t1 + thold}) && (v(det1) < 0.1 * v(vsto)) ? 1 : 0
+Blo2 lo2 0 V = (time > {t1 + thold}) && (v(det2) < 0.1 * v(vsto)) ? 1 : 0
+* both low after the hold: the falling ramp ends here, whichever detector falls last
+Blo12 lo12 0 V = v(lo1) * v(lo2)
 * power-up: each DET over VSTO while VSTO is at least 0.2 V (below that the ratio is noise over nothing)
 Bpr1 pr1 0 V = v(vsto) > 0.2 ? v(det1) / v(vsto) : 0
 Bpr2 pr2 0 V = v(vsto) > 0.2 ? v(det2) / v(vsto) : 0
 Bhi1 hi1 0 V = v(det1) > 0.9 * v(vsto) ? 1 : 0
-.save v(vsto) v(det1) v(det2) v(lhalf) v(hi2) v(lo1) v(hi1) v(pr1) v(pr2)
+* both detectors high: the rising ramp ends here, so that a D2 that trips first still lets D1 be found
+Bhi12 hi12 0 V = v(hi1) * v(hi2)
+.save v(vsto) v(det1) v(det2) v(lhalf) v(hi2) v(lo1) v(lo2) v(lo12) v(hi1) v(hi12) v(pr1) v(pr2)
 .control
 set num_threads=1
 foreach s 0 1
   alterparam strap = $s
-* rising trips: 0 -> 0.6 V at 50 mV/us, held 20 us, then -> 1.45 V at 0.03 mV/us, until DET2 is high
+* rising trips: 0 -> 0.6 V at 50 mV/us, held 20 us, then -> 1.45 V at 0.03 mV/us, until DET1 and DET2 are high
   alterparam vr0 = 0.6
   alterparam vr1 = 1.45
   alterparam thold = 20u
   reset
   delete all
-  stop when v(hi2) > 0.5
+  stop when v(hi12) > 0.5
   tran 2u 30m 0 20u uic
 * a detector that never switched gets no trip (the rows that need it then go unmeasured); the others stand
   meas tran hmax max v(hi1)
@@ -58,15 +63,15 @@ foreach s 0 1
     meas tran d2r find v(vsto) when v(det2)=v(lhalf) rise=1
     set d2r_$s = $&d2r
   end
-* falling trips: 0 -> 1.45 V at 50 mV/us, held 200 us, then -> 0.6 V at 0.03 mV/us, until DET1 is low
+* falling trips: 0 -> 1.45 V at 50 mV/us, held 200 us, then -> 0.6 V at 0.03 mV/us, until DET1 and DET2 are low
   alterparam vr0 = 1.45
   alterparam vr1 = 0.6
   alterparam thold = 200u
   reset
   delete all
-  stop when v(lo1) > 0.5
+  stop when v(lo12) > 0.5
   tran 2u 30m 0 20u uic
-  meas tran lmax max v(lo1)
+  meas tran lmax max v(lo12)
   let th_end = 1.45 / 50k + 200u
   meas tran hi1h find v(hi1) at=th_end
   meas tran hi2h find v(hi2) at=th_end

@@ -4,7 +4,7 @@
 * period. The second starts from every node at 0 V and takes VSTO from below to D1 - 100 mV, then
 * D1 - 60 mV, then D1 - 20 mV, each held for 60 ring periods but at least 40 us (VPSC settles through psc's
 * 1.5 MOhm in some 30 us at the fast corner; a 5 us hold read 46 nA of settling as drain at ff, 70 C), and at
-* most 400 ring periods (R6). i_na is the largest of
+* most 200 ring periods (R6). i_na is the largest of
 * the three mean currents drawn from the storage source over the last 20 whole clock periods of each hold
 * (whole periods from the period count):
 * detectors, range select, psc, the switches' leakage into the boost (30 MOhm) and load (1 MOhm) loads, and
@@ -65,10 +65,11 @@ let th = 60 * tper
 if th < 40u
   let th = 40u
 end
-* at most 400 periods a hold (R6: every run bounded by a count of periods); a hold cut short of VPSC's 40 us
+* at most 200 periods a hold (R6: every run bounded by a count of periods; 400 took the ff 70 C runs past 10
+* minutes in run S2); a hold cut short of VPSC's 40 us
 * settling reads some settling as drain, which errs high
-if th > 400 * tper
-  let th = 400 * tper
+if th > 200 * tper
+  let th = 200 * tper
 end
 let hold_periods = th / tper
 echo "hold_periods = $&hold_periods"

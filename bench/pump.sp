@@ -15,9 +15,10 @@ Vforce vf 0 PWL(0 0 20u 1.0)
 Vfctl fctl 0 dc 1
 * power drawn from the TEG at the IP's VIN pin
 Bpin pin 0 V = -v(vin) * i(vteg)
-* a detector high once storage is held (after 25 us): its figures are withheld, and HALT has stopped the ring,
-* so the run ends there rather than at 20 ms
-Bdh dh 0 V = (time > 25u) && (max(v(xdut.det1), v(xdut.det2)) > 0.5 * v(vsto)) ? 1 : 0
+* a detector high once storage is held (the force at its 1.0 V): its figures are withheld, and HALT has stopped
+* the ring, so the run ends there rather than at 20 ms. Smooth (tanh), as the count's comparator is: a step in a
+* B source here cut the time step and made the period count jump at tt 70 C
+Bdh dh 0 V = 0.25 * (1 + tanh((max(v(xdut.det1), v(xdut.det2)) - 0.5 * v(vsto)) / 0.01)) * (1 + tanh((v(vf) - 0.99) / 0.002))
 .save v(vsto) v(vin) v(xdut.det1) v(xdut.det2) v(cnt) v(pin) i(vforce) v(dh)
 .control
 set num_threads=1
@@ -26,6 +27,8 @@ stop when v(dh) > 0.5
 tran 20n 20m 0 50n uic
 let n = length(time)
 if v(dh)[n-1] > 0.5
+  let t_det_us = time[n-1] * 1e6
+  echo "t_det_us = $&t_det_us"
   echo "iout_na and pin_uw withheld: a detector went high while storage was held"
   quit
 end
