@@ -50,7 +50,7 @@ hides a failure; **low** costs time or clarity. Results are from the sign-off ru
      - psc switches lose drive near D1
      - medium
      - psc's NMOS in deep n-well with the p-well on VSTO
-     - drain and coldstart print vpsc_min_mv; S2: psc's margin stays positive in every printed drain hold
+     - drain and coldstart print vpsc_min_mv; S2: 222-306 mV in the drain holds; -61 to 408 mV over the cold starts, the -61 mV at sf 0 C 0.4 V, a run withheld because the pass switch closed below D1 - 20 mV
    * - DR8
      - Holding VSTO inside a hysteresis band is bistable
      - medium
