@@ -5,8 +5,8 @@
 * settling, over 49 whole clock periods:
 *   iout_na  mean current into the held storage: what the pump delivers less every drain of the IP;
 *   pin_uw   mean of V(VIN) I(VIN) at the IP's VIN pin.
-* Both are withheld unless DET1 and DET2 stayed low and the ring runs (DR8). The run ends after 460 periods,
-* once a detector is high while storage is held, or at 20 ms (DR13). bench/power.sp is this deck.
+* Both are withheld unless DET1 and DET2 stayed low and the ring runs (DR8). The run ends after 460 periods
+* or 20 ms (DR13). bench/power.sp is this deck.
 .include spice/narkick.spice
 .include bench/ip.inc
 .param strap=1
@@ -15,23 +15,11 @@ Vforce vf 0 PWL(0 0 20u 1.0)
 Vfctl fctl 0 dc 1
 * power drawn from the TEG at the IP's VIN pin
 Bpin pin 0 V = -v(vin) * i(vteg)
-* a detector high once storage is held (the force at its 1.0 V): its figures are withheld, and HALT has stopped
-* the ring, so the run ends there rather than at 20 ms. Smooth (tanh), as the count's comparator is: a step in a
-* B source here cut the time step and made the period count jump at tt 70 C
-Bdh dh 0 V = 0.25 * (1 + tanh((max(v(xdut.det1), v(xdut.det2)) - 0.5 * v(vsto)) / 0.01)) * (1 + tanh((v(vf) - 0.99) / 0.002))
-.save v(vsto) v(vin) v(xdut.det1) v(xdut.det2) v(cnt) v(pin) i(vforce) v(dh)
+.save v(vsto) v(vin) v(xdut.det1) v(xdut.det2) v(cnt) v(pin) i(vforce)
 .control
 set num_threads=1
 stop when v(cnt) > 460
-stop when v(dh) > 0.5
 tran 20n 20m 0 50n uic
-let n = length(time)
-if v(dh)[n-1] > 0.5
-  let t_det_us = time[n-1] * 1e6
-  echo "t_det_us = $&t_det_us"
-  echo "iout_na and pin_uw withheld: a detector went high while storage was held"
-  quit
-end
 * whole periods from the period count (bench/ip.inc), which the stop condition guarantees reached
 meas tran tck1 when v(cnt)=400 rise=1
 meas tran tck2 when v(cnt)=449 rise=1

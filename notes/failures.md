@@ -49,6 +49,14 @@ named, on the commit that met the failure, and from the sign-off runs named in t
   build/netlist/pump.spice whose time stamp was newer than the copied schematic's (rsync keeps times), so make did
   not rebuild it. Fix: sign-off runs go on a fresh clone (as CI does), never on a copy with an old build/.
 
+- **A stop on a detector high ended the typical power run.** Symptom: with the pump deck stopping once DET1 or DET2
+  was over half of VSTO after the force reached 1.0 V, the typical power run (tt 0.3 V 27 C) stopped at 49.7 us and
+  printed no pin_uw, although run S2, which judges the detectors only over its 49 measured periods, met the row.
+  Cause: a detector pulses high briefly after the force reaches 1.0 V at tt. Fix: the stop was taken out again
+  (the deck is S2's); the pump runs at ss and sf 0 C, where a detector stays high and HALT stops the ring, run to
+  the 20 ms stop inside the bench's 20 minutes. A step (time > 25 us) in that stop's B source had, before that,
+  cut the time step and made the period count jump at tt 70 C: measurement aids stay smooth (tanh).
+
 ## Ring and pump
 
 Each entry: symptom, cause, fix (or status). Figures come from `make -C /work/main block B=... WITH=...`
