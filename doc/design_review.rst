@@ -129,7 +129,7 @@ hides a failure; **low** costs time or clarity. Results are from the sign-off ru
    * - R6
      - Runs near their time limit (drain at ff 70 C 0.6 V: 483 s of 10 minutes)
      - low
-     - ring bounded at 0.6 V (2.6-6.3 MHz); drain holds capped at 200 periods; det without .dc; pump and drain benches 20 minutes
+     - ring bounded at 0.6 V (1.5-5.2 MHz in S2's start-up runs); drain holds capped at 200 periods; det without .dc; pump and drain benches 20 minutes
      - S2: the pump bench at ss and sf 0 C ran past its 10 minutes (listed: ci_time)
    * - R7
      - Review table path and naming

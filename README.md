@@ -95,8 +95,8 @@ Pass-On Scheme", ISSCC 2011, paper 12.1: one storage capacitor instead of two).
 
 | Block | Circuit (xschem/, reasons for each size beside its devices) |
 |---|---|
-| ring | 9-stage inverter ring on VIN, nfet_01v8_lvt 15 um / pfet_01v8_lvt 1 um at L = 0.35 um: NMOS-heavy, since in this kit the LVT PMOS is the strong and leaky device at 0.3-0.4 V. Each pull-down is starved by an nfet_01v8_lvt (45/0.35) gated by NB, which a 1 MOhm res_xhigh_po and a 10 um diode hold near VIN up to 0.4 V and near 0.4 V above it: the clock rate stops growing exponentially with VIN (2.6-6.3 MHz at 0.6 V). Two tapered buffer chains drive CK and CKB; chain B starts with a phase interpolator. HALT (VSTO domain) shunts ring node n0. |
-| pump | 5 cross-coupled stages, 2 x 8 pF cap_mim_m3_1 flying caps a stage (0.040 mm2 of MIM), fed from VIN through RP, 550 kOhm res_xhigh_po: the flying caps pass no DC, so the output current is RP's current, 2.3-2.5 uA at 0.6 V against 10-100 uA in S1. 240 um input NMOS in deep n-well with the p-well on the stage input, 30 um output PMOS (60 um leaked back from the output at fs). |
+| ring | 9-stage inverter ring on VIN, nfet_01v8_lvt 15 um / pfet_01v8_lvt 1 um at L = 0.35 um: NMOS-heavy, since in this kit the LVT PMOS is the strong and leaky device at 0.3-0.4 V. Each pull-down is starved by an nfet_01v8_lvt (45/0.35) gated by NB, which a 1 MOhm res_xhigh_po and a 10 um diode hold near VIN up to 0.4 V and near 0.4 V above it: the clock rate stops growing exponentially with VIN (S2's start-up runs: 1.5-5.2 MHz at 0.6 V). Two tapered buffer chains drive CK and CKB; chain B starts with a phase interpolator. HALT (VSTO domain) shunts ring node n0. |
+| pump | 5 cross-coupled stages, 2 x 8 pF cap_mim_m3_1 flying caps a stage (0.040 mm2 of MIM), fed from VIN through RP, 550 kOhm res_xhigh_po: the flying caps pass no DC, so the output current is RP's current: 2.3-2.5 uA into 1.0 V at 0.6 V (pump block bench, `make block B=pump WITH=ring`, tt, ff 70 C and fs 0 C; Design failures, ring and pump entry 12), against 10-100 uA in S1. 240 um input NMOS in deep n-well with the p-well on the stage input, 30 um output PMOS (60 um leaked back from the output at fs). |
 | psc | a cross-coupled doubler stacked on VSTO, 200 fF flying caps driven by CK/CKB (its charge comes from the VIN-side clocks), NMOS in deep n-well on VSTO (DR7), a res_xhigh_po in series (1.93 MOhm in ngspice) so that its strength does not follow the clock rate, an nfet_01v8_lvt diode clamp to VSTO (DR5) and 400 fF from VPSC to VSTO. |
 | sw | pass and load switches, pfet_01v8_lvt 6/0.7 um, both held at VPSC (super cut-off) while open; two cross-coupled level shifters into the VPSC domain; the load's level shifter is gated by NOT(pass gate) and DET2, so the load closes only after the pass switch (DR3); HALT = NOT(load gate). Static CMOS on VSTO, so the gates sit at VSTO or VPSC from power-up (DR16). |
 | core | rsel, dref, det1, det2. rsel: eight pfet_01v8_lvt diodes (W 1, L 8) in their own n-wells divide VSTO, each with 200 fF of MIM across it, so the ratio holds at any slope; taps N4-N6; a PMOS with its gate on STRAP shorts the top two (0.9 V strap): STRAP drives one gate, so no level of it can crowbar (DR15). dref: the comparison of the plan's off-current detectors, an nfet_01v8 (MS1, 6 units of W 1 L 1) at N5 against an nfet_01v8_lvt (MP2, 5 units) at N6, both flavours of one polarity (DR12); its tail is zero-Vgs LVT units (gate tied to source) plus a mirror of C dV/dt from a 200 fF MIM; three cascodes split MS1's current 3:2:1 to VSTO, D1 and D2. det1/det2: each compares its share with a PMOS mirror of MP2's current (D1 3 + 1 units, D2 2 + 1), a switched unit giving hysteresis, a second stage and two inverters; D2's offset comes from its own cascode and mirror sizes. |
