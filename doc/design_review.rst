@@ -100,7 +100,7 @@ hides a failure; **low** costs time or clarity. Results are from the sign-off ru
      - D1 fires late on the bench's own ramp (tt 0.3 V: 250 mV late)
      - high
      - third core design: compensated divider (200 fF MIM across each element), W 1 L 1 comparison, ramp-proportional bias; project rows pass_late
-     - S2: pass_late 71.2 mV at typical (met); -167 to 261 mV at the corners (pending)
+     - S2: pass_late 71.2 mV at typical (met); -167 to 261 mV at the corners (pending); the typical cold start's waveform shows D2 switching about 130 mV above its slow-ramp trip, at 1125 us after VSTO peaked at the pump's ceiling (1.418 V): listed, core_dynamics
    * - R1-b
      - The third design's DC trip lies 80-130 mV below its slow-ramp trip (found in this work)
      - high

@@ -70,6 +70,11 @@ Other figures from S2: the open ratios of the cold start stay at or under 0.023 
 the run hands over; the pump's input node PIN falls to -1.68 V at 0.6 V (pin_min_v; the first stage's p-well in deep
 n-well takes it as reverse bias); the lag of D1 at 50 mV/us is 78-368 mV (d1_lag_mv); the hysteresis at 70 C is
 152-283 mV (1.2 V strap), and D2's falling trip lies 26-68 mV above D1's; at 0 C the down ramp finds no falling trip.
+Read from a saved waveform of the typical cold start (the deck of the final CI run, rerun with its nodes written):
+DET1 rises at 687 us with VSTO at 1.304 V; VSTO then climbs to 1.418 V at 1099 us, the pump's ceiling at 0.3 V
+with the boost controller's load, while DET2 stays low, and DET2 rises at 1125 us as VSTO sags back through
+1.26 V. D2 switches about 130 mV above its slow-ramp trip: the met cold-start row rests on the pump's ceiling lying
+above that point (listed: core_dynamics). PIN stays at VSS at 0.3 V; VPSC peaks at 1.663 V.
 
 ### Layout (run S2)
 
