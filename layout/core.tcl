@@ -6,8 +6,7 @@
 # Floorplan, bottom to top: MIM row (CD0-CD7 under their divider PMOS, CO of D1 left, of D2 right) | channel D |
 # divider row (rsel, MSW) | channel C | row A (matched NMOS of dref and the detectors' cascodes, p-well in deep
 # n-well, body S) | channels B, G | row B (matched PMOS on PM, n-well on VSTO) | channel E | logic row (D1 left of
-# the centre line, dref's zero-Vgs and bias devices in the middle, D2 right, mirrored) | channel F | MZT (zero-Vgs
-# tail of S, substrate) | CB.
+# the centre line, dref's bias devices and the tail MZT in the middle, D2 right, mirrored) | channel F | CB and CX.
 # Layers: m1 inside the device groups, m2 vertical stubs from pins to tracks (and the shields under the upper MIMs),
 # m3 horizontal tracks in the channels, m4 risers between channels (over the rows, each near its net's pins, D2's
 # at the mirror image of D1's) and the stubs from the MIM plates to channels D and F. Sections 1 to 4 hold the
@@ -34,7 +33,7 @@ set devices {
   MBR   nfet_01v8       0.42  0.5   1   K     K     VSS   VSS
   MZK   nfet_01v8_lvt   1     1     4   VSTO  K     K     VSS
   MTR   nfet_01v8       0.42  0.5   4   S     K     VSS   VSS
-  MZT   nfet_01v8_lvt   1     1     60  S     VSS   VSS   VSS
+  MZT   nfet_01v8_lvt   0.42  1     1   S     N6    VSS   VSS
   MP2   nfet_01v8_lvt   1     1     5   PM    N6    S     S
   MS1   nfet_01v8       1     1     6   C     N5    S     S
   MK0   nfet_01v8       0.42  1     3   VSTO  N4    C     S
@@ -81,6 +80,7 @@ set caps {
   CD6 10 10 N6   N7
   CD7 10 10 N7   VSS
   CB  10 10 VSTO K
+  CX  5  5  PM   VSS
   CO1 4  4  DET1 VSS
   CO2 4  4  DET2 VSS
 }
@@ -99,8 +99,8 @@ set cap_row {CO1 CD0 CD1 CD2 CD3 CD4 CD5 CD6 CD7 CO2}
 # late. A node k of 8 keeps its share where its loads to VSS and VSTO stand as k to (8 - k): the upper nodes' plates
 # go on VSTO, the lower ones stay over the substrate.
 set cap_shield {CD0 CD1 CD2 CD3 CD4}
-# MIMs above the MZT row (centred, wired down to channel F): dref's CB (VSTO to K), near K's devices
-set cap_top {CB}
+# MIMs above channel F (centred, wired down to it): dref's CB (VSTO to K), near K's devices, and CX (PM to VSS)
+set cap_top {CB CX}
 # The rows' unit orders are built from these lists and the unit counts (m) of section 1 (section 6, "unit orders").
 # (a) One p-well in deep n-well (body S, the n-well ring on VSTO). Centre: MS1 and MP2 interdigitated, the device
 # with more units at both ends (6 and 5 units: B A B A ... B), common centroid about the row's centre. Left end:
@@ -119,12 +119,9 @@ set rowB_dummy  DB
 # Logic row: dref's devices in the middle, each split in halves mirrored about the centre line (an odd unit on the
 # line); D1's devices placed leftwards from them, D2's the same devices rightwards (mirror placement); each unit in
 # its own guard ring.
-set logic_mid   {MZK MTR MBR}
+set logic_mid   {MZK MTR MBR MZT}
 set logic_left  {MP31 MPW1 MIP1 MOP1 MYR1 MIN1 MZY1 MON1 MDL1}
 set logic_right {MP32 MPW2 MIP2 MOP2 MYR2 MIN2 MZY2 MON2 MDL2}
-# (d) MZT: its units as fingers of mzt_cells kit cells in one p-tap ring (VSS) on the substrate; gates and
-# sources joined to the ring above, drains (S) to one bus below.
-set mzt_cells 2
 
 # ================================================================ 3. Channels (tracks bottom to top) and risers
 # Which way each terminal leaves a row: u (up to the channel above) or d (down to the channel below).
@@ -135,8 +132,8 @@ set chanD {DET1 VSTO N1 N2 N3 N4 N5 N6 N7 STRAP VSS DET2}
 set chanC {VSTO N4 N5 N6 S C}
 set chanB {VSTO PM S {Z1 Z2} C}
 set chanG {VSTO H1 Z1 Z2 H2 PM}
-set chanE {VSTO VSS K {YB1 YB2} {Z1 Z2} {Y1 Y2}}
-set chanF {VSTO VSS K S H1 H2 Y1 Y2 YB1 YB2 DET1 DET2}
+set chanE {VSTO VSS K {YB1 YB2} {Z1 Z2} {Y1 Y2} N6}
+set chanF {VSTO VSS K S H1 H2 Y1 Y2 YB1 YB2 DET1 DET2 PM}
 set pitch 0.7
 # nets whose risers run on the right of the block (D2's); all others on the left
 set right_nets {Z2 H2 Y2 YB2 DET2}
@@ -394,8 +391,7 @@ set rowA [concat $dK [interdig $own $MU($own) $sh $nsh] $dK $dA [interdig {*}[co
 set rowB [concat $rowB_dummy [centroid $rowB_centre $rowB_groups] $rowB_dummy]
 set logic_left [concat {*}[lmap d $logic_left {units $d}]]; set logic_right [concat {*}[lmap d $logic_right {units $d}]]
 set logic_mid [symsplit $logic_mid]
-if {$MU(MZT) % $mzt_cells} { error "MZT's $MU(MZT) units do not split into $mzt_cells cells" }
-set drawn [concat $rsel_row MSW $rowA $rowB $logic_left $logic_mid $logic_right [lrepeat $MU(MZT) MZT]]
+set drawn [concat $rsel_row MSW $rowA $rowB $logic_left $logic_mid $logic_right]
 foreach {n m w l mult d g s b} $devices {
   if {$d eq $g && $g eq $s && $s eq $b} continue                        ;# a dummy
   set k [llength [lsearch -all -exact $drawn $n]]
@@ -587,48 +583,14 @@ set yF [tracks F $chanF [expr {$yl + $hlt + 0.6}]]
 set i 0
 foreach dev $logic { foreach {t dir} $dirL { route L$i $t [expr {$dir eq "u" ? "F" : "E"}] }; incr i }
 
-# ---- MZT: mzt_cells kit cells of MU(MZT)/mzt_cells fingers each, side by side in their p-tap rings (VSS). In each:
-# a gate strap (m1) over the gate contacts and the source strips, the ring onto it; drain strips down to one m1
-# bus (S) under the cells, which goes down to channel F; the left source strip down to VSS in channel F.
-set topt {guard 1 topc 1 botc 0 viagt 100}
-set nft [expr {$MU(MZT) / $mzt_cells}]
-lassign $D(MZT) m w l; set ct [cell $m w $w l $l nf $nft {*}$topt]
-lassign [cbox $ct] tx0 ty0 tx1 ty1
-set yT [expr {$yF + 1.3 - $ty0}]
-set yvb [expr {$yT + $ty0 - 0.5}]
-set x [expr {$xc - ($mzt_cells * ($tx1 - $tx0) + ($mzt_cells - 1) * 1.0) / 2. - $tx0}]
-set bus {}
-for {set k 0} {$k < $mzt_cells} {incr k} {
-  set u T$k; unit $u MZT $x $yT $nft 0 $topt
-  set zx {}
-  foreach q $P($u,g) { lappend zx [- [gx $q 2] 0.06] [+ [gx $q 4] 0.06] }
-  set first [lindex $P($u,g) 0]
-  set sy0 [- [gx $first 3] 0.03]; set sy1 [+ [gx $first 5] 0.03]
-  set j 0; set zs {}
-  foreach q $P($u,s) {
-    if {$j % 2 == 0} { lappend zx [- [gx $q 2] 0.03] [+ [gx $q 4] 0.03]; rect m1 [- [gx $q 2] 0.03] [gx $q 5] [+ [gx $q 4] 0.03] $sy1; lappend zs $q } \
-    else { rect m1 [- [gx $q 2] 0.03] [- $yvb 0.15] [+ [gx $q 4] 0.03] [gx $q 3]; lappend bus [gx $q 0] }
-    incr j
-  }
-  rect m1 [tcl::mathfunc::min {*}$zx] $sy0 [tcl::mathfunc::max {*}$zx] $sy1
-  lassign $P($u,ring,t) - rty
-  set zm [gx [lindex $zs [expr {[llength $zs] / 2}]] 0]
-  rect m1 [- $zm 0.115] $sy0 [+ $zm 0.115] [+ $rty 0.1]
-  if {$k == 0} { set q [lindex $zs 0]; drop [gx $q 0] [gx $q 1] F $N(MZT,s) }
-  set x [expr {$x + ($tx1 - $tx0) + 1.0}]
-}
-set bus [lsort -real $bus]
-rect m1 [- [lindex $bus 0] 0.2] [- $yvb 0.15] [+ [lindex $bus end] 0.2] [+ $yvb 0.15]
-drop [lindex $bus [expr {[llength $bus] / 2}]] $yvb F $N(MZT,d)
-
-# ---- MIMs above the MZT row (cap_top), side by side centred on xc, wired down to channel F
+# ---- MIMs above channel F (cap_top), side by side centred on xc, wired down to channel F
 set tot 0; set ctl {}
 foreach n $cap_top {
   lassign $CP($n) w l; set c [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $l]
   if {![info exists CAPDONE($c)]} { load $c; save $c; load core; set CAPDONE($c) 1 }
   lassign [capgeo $c] x0 x1 y0 y1 tp bp; lappend ctl $n $c $x0 $x1 $y0 $tp $bp; set tot [expr {$tot + $x1 - $x0 + 2.0}]
 }
-lassign $P(T0,ring,t) - rty
+set rty $yF                                        ;# the top track of channel F
 set x [expr {$xc - ($tot - 2.0) / 2.}]
 foreach {n c x0 x1 y0 tp bp} $ctl {
   set cx [- $x $x0]; set cy [expr {$rty + 2.0 - $y0}]

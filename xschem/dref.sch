@@ -6,7 +6,7 @@ S {}
 E {}
 T {dref: the shared comparison of D1 and D2. MS1 (nfet_01v8) at tap N5 against MP2 (nfet_01v8_lvt) at N6 share source S: their current ratio depends only on} -400 -700 0 0 0.25 0.25 {}
 T {N5 - N6 (= VSTO/8 or /6) against the flavour difference, not on the tail. MP2 current is mirrored from PM into det1/det2; MS1 current is split by cascodes} -400 -670 0 0 0.25 0.25 {}
-T {(MK0 here, MK1 in det1, MK2 in det2). The tail is zero-Vgs LVT (DC, tracks the pair) plus C dVSTO/dt (speed while VSTO ramps).} -400 -640 0 0 0.25 0.25 {}
+T {(MK0 here, MK1 in det1, MK2 in det2). The tail is one LVT device on tap N6 (DC, about 100x the LVT off-current at 0 C) plus C dVSTO/dt (speed while VSTO ramps); CX sets up the mirror on ramps.} -400 -640 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 -380 0 0 {name=p1 lab=VSTO}
 C {devices/iopin.sym} -400 -360 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -400 -340 0 0 {name=p3 lab=N4}
@@ -47,15 +47,15 @@ C {devices/lab_pin.sym} 2080 0 0 0 {name=l12 lab=K}
 C {devices/lab_pin.sym} 2120 30 0 0 {name=l13 lab=VSS}
 C {devices/lab_pin.sym} 2120 0 0 0 {name=l14 lab=VSS}
 T {tail, ramp part: 4 x the CB current (40 nA at 50 mV/us)} 2140 -10 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 260 0 0 {name=MZT W=1 L=1 nf=1 mult=60
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 260 0 0 {name=MZT W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l15 lab=S}
-C {devices/lab_pin.sym} -20 260 0 0 {name=l16 lab=VSS}
+C {devices/lab_pin.sym} -20 260 0 0 {name=l16 lab=N6}
 C {devices/lab_pin.sym} 20 290 0 0 {name=l17 lab=VSS}
 C {devices/lab_pin.sym} 20 260 0 0 {name=l18 lab=VSS}
-T {tail, DC part: zero-Vgs LVT units of the same W=1 L=1 as MP2, so the pair runs at a fixed multiple of its own off-current at every corner and temperature (0.5 nA at ff 70 C); off-current detector principle} 40 250 0 0 0.15 0.15 {}
+T {tail, DC part: one nfet_01v8_lvt W=0.42 L=1 with its gate on tap N6, which sits at 0.3 V at either strap's trip: near Vth its current spreads about 40x over corners and 0-70 C (zero-Vgs units: 600x), so the pair runs 100x above the LVT off-current floor at 0 C and D1 no longer fires in holds below its slow-ramp trip (core entry 30); a 0.42 um2 gate so that N6 keeps its share on ramps; drain below D1 1.5-6.2 nA at 70 C (bench drain, schematic)} 40 250 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 260 0 0 {name=MP2 W=1 L=1 nf=1 mult=5
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -92,3 +92,7 @@ C {devices/lab_pin.sym} -20 520 0 0 {name=l32 lab=PM}
 C {devices/lab_pin.sym} 20 490 0 0 {name=l33 lab=VSTO}
 C {devices/lab_pin.sym} 20 520 0 0 {name=l34 lab=VSTO}
 T {reference mirror diode: 3 units of W=2 L=0.5 regular PMOS (regular Vt: its off-current stays far under MP2 current at fs 70 C, where LVT PMOS leak 1000 x more); unit shared with PZ, PH in det1, det2} 40 510 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 780 0 0 {name=CX model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 750 0 0 {name=l90 lab=PM}
+C {devices/lab_pin.sym} 0 810 0 0 {name=l91 lab=VSS}
+T {CX: 50 fF from PM to VSS. The mirror gates (about 80 fF to VSTO) carry PM up with VSTO on a ramp from 0 V, so the reference mirror stays off until MP2 pulls PM down; when a ramp stopped below the trip, Z fell and D1 latched (core entry 30). CX draws C dV/dt through MPM while VSTO ramps (the mirror is set up, late side) and nothing at DC; 20 and 35 fF still let a hold after a 50 mV/us ramp fire at ss 0 C (bench/block/core.sp)} 40 770 0 0 0.15 0.15 {}

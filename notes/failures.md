@@ -227,8 +227,8 @@ same kit models) or from the block benches, whose commands are given.
 
 ## Core (D1, D2, range select)
 
-The first cut (entries 1-9) was the core of sign-off run S1; the third design (entries 20-28) is the core in xschem/
-now. The second design (entries 10-19: a shared reference node R
+The first cut (entries 1-9) was the core of sign-off run S1; the third design (entries 20-30) is the core in xschem/
+now, with entry 30's tail and mirror capacitor. The second design (entries 10-19: a shared reference node R
 from an off-current-biased stack, sense devices with their gates on VSTO) met its DC and mismatch targets but fired
 early on every VSTO ramp from 0 V, since R settles in milliseconds at 0 C; it was not taken into the IP.
 
@@ -444,7 +444,7 @@ of the devices alone (build/, not committed).
 - Fix: bench/det.sp takes falling trips only after a hold with both detectors high; bench/block/core.sp takes them
   after the hold (`td=`).
 
-### 29. Holds below the slow-ramp trip fire the third design (open, found on the extracted core)
+### 29. Holds below the slow-ramp trip fire the third design (found on the extracted core; fixed by entry 30)
 - Symptom: in sign-off run S2 the pump bench (VSTO held at 1.0 V, 1.2 V strap) saw a detector high at tt, ff and fs
   0 C, and the drain bench (held at D1 - 20 mV) saw DET1 high at ss 70 C (both straps) and fs 70 C (0.9 V strap);
   the cold start's pass switch closed 80-167 mV below D1 at ff and sf 0 C, 0.4 V. The drain row, met in S1 with the
@@ -455,7 +455,32 @@ of the devices alone (build/, not committed).
 - Tried: CB 50 fF instead of 200 fF (`signoff sim signoff/narkick.toml det --corner ss` and `drain --corner ss` on a
   clone with that change): D1 0.749 V (0.9 V strap) and 1.416 V (1.2 V strap) at ss 0 C, and DET1 still high in the
   ss 70 C drain holds; not kept. Open: a tail bias with a weak temperature coefficient (about 100x the LVT
-  off-current at 0 C), so that DC and slow-ramp trips agree.
+  off-current at 0 C), so that DC and slow-ramp trips agree: entry 30.
+
+### 30. A ramp that stops below the trip fires the third design (found in a hold probe; fixed, at a cost in lag)
+- Symptom: bench/block/core.sp, tt 27 C: DET1 high in the hold at D1 - 20 mV at both straps. A probe deck (VSTO up at
+  50 mV/us to 0.95 V, 1.2 V strap, then held) saw both detectors fire 20-200 us after the ramp stopped, 250 mV below
+  the trip, at tt 27 C and ss 0 C.
+- Cause: the reference mirror (MPM and its outputs, some 80 fF of gate to VSTO) rides up with VSTO on a ramp from
+  0 V, so PM stays within 0.1 V of VSTO and the mirror is off until MP2 pulls PM down: 36 fC at MP2's 0.25 nA, about
+  140 us at ss 0 C. While VSTO ramps, MYR (gate K) holds Y down; when the ramp stops, the sense side pulls Z down
+  before the mirror is set up, and D1 latches. The pA DC tail (zero-Vgs LVT, 0.02 pA a unit at ss 0 C) adds entry 29.
+- Tried, each in bench/block/core.sp at eight points (tt 27, ss 0, ff 70, fs 70, sf 0, sf 70, fs 0, ss 70 C):
+  (a) the tail on tap N6 through an LVT of W 1 L 8: holds still fired; its 8 um2 gate pulled N6 7-18 % low on the
+  ramp. (b) Mirror and sense sides swapped (mirror on MS1, cascodes on MP2): no trip below 1.45 V at ss and fs 0 C,
+  the second stage's pull-down then being an LVT leak. (c) 50 fF from PM to VSS alone: holds clean but for ss 0 C at
+  the 0.9 V strap, and the trips 60-100 mV higher at 0 C (the pA tail). (d) Tail W 0.42 L 1 on N6 with 20, 35 or
+  50 fF on PM: with 50 fF every hold was clean, with 20 and 35 fF a hold at ss 0 C still fired. (e) (d) plus 200 or
+  400 fF on C to balance CX's ramp current: holds fired again.
+- Fix (kept, (d) with 50 fF): MZT one nfet_01v8_lvt W 0.42 L 1 with its gate on N6, and CX 50 fF from PM to VSS.
+  On the schematic (`signoff sim signoff/narkick.toml BENCH --schematic`): drain met at every corner (1.47-6.16 nA),
+  pump_out met at every corner (229.7-1370 nA), coldstart_corners met at tt, ss and fs (54.8-447 us), handover_corners
+  met at ss (3.3-135 us); det: D1 0.810-0.874 V (0.9 V strap) and 1.108-1.208 V (1.2 V strap), D2 - D1 33.2-61.2 mV.
+- Cost (open): the lag grows. bench/block/core.sp: 241-324 mV at 50 mV/us; on the 5 mV/us ramp from 0 V DET1 fires
+  86-289 mV late, and not below 1.45 V at tt 27, ss 0 and fs 0 C. In the typical cold start (coldstart --corner tt,
+  schematic) pass_late went from 71.2 to 146.8 mV, and the 0.6 V peaks stay over 1.45 V. Cause, read at tt on the
+  5 mV/us ramp: CX carries 0.25 nA against MP2's 0.7 nA (about 100 mV), the taps lag their DC share by 7 % (about
+  90 mV), and Z (some 20 fF) falls on an excess current that starts from zero (about 100 mV).
 
 ## Core layout
 
