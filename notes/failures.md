@@ -227,7 +227,7 @@ same kit models) or from the block benches, whose commands are given.
 
 ## Core (D1, D2, range select)
 
-The first cut (entries 1-9) was the core of sign-off run S1; the third design (entries 20-30) is the core in xschem/
+The first cut (entries 1-9) was the core of sign-off run S1; the third design (entries 20-31) is the core in xschem/
 now, with entry 30's tail and mirror capacitor. The second design (entries 10-19: a shared reference node R
 from an off-current-biased stack, sense devices with their gates on VSTO) met its DC and mismatch targets but fired
 early on every VSTO ramp from 0 V, since R settles in milliseconds at 0 C; it was not taken into the IP.
@@ -481,6 +481,25 @@ of the devices alone (build/, not committed).
   schematic) pass_late went from 71.2 to 146.8 mV, and the 0.6 V peaks stay over 1.45 V. Cause, read at tt on the
   5 mV/us ramp: CX carries 0.25 nA against MP2's 0.7 nA (about 100 mV), the taps lag their DC share by 7 % (about
   90 mV), and Z (some 20 fF) falls on an excess current that starts from zero (about 100 mV).
+
+### 31. The lag on ramps: the pair's gates load the taps (open)
+- Symptom: with entry 30's fix, bench/block/core.sp at tt 27 C: DET1 reaches VSTO/2 on the 5 mV/us ramp from 0 V
+  only above 1.45 V (slow-ramp trip 1.111 V); 241-324 mV of lag at 50 mV/us over the eight corner points.
+- Cause, read from a probe of the 5 mV/us ramp at tt 27 C: the taps sit 10-16 % under their share of VSTO (N5
+  0.317 V for 0.375 V at VSTO = 1.0 V). MS1 and MP2 (11 um2 of gate) and the cascodes load N5, N6 and N4 towards S,
+  and S does not follow the taps: with the tail on N6, S is held where the tail and the pair carry one current (0.13-
+  0.19 V); with the ramp part of the tail it is pinned near 0 V. With the three taps driven by ideal buffers in the
+  probe, DET1 fired at 1.25 V instead of above 1.40 V; the rest is CX's ramp current and Z's own slope.
+- Tried: (a) MIMs from N5 (2 x 2 to 5 x 5 um, about 10-55 fF) and N6 (none to 3.5 x 3.5 um) to VSTO, in the ratio
+  that balances a load to ground: the lag fell (tt, 5 mV/us ramp: 64-182 mV; the largest pair fired 120 mV early),
+  but the slow-ramp trips at 0 C fell too, to 0.68-1.07 V at the 1.2 V strap, D2 - D1 to 1-30 mV at sf 0 C, and the
+  holds at ss or sf 0 C fired again: at 0 C the slow ramp is set by the
+  capacitors, and the gate load there is not the one the balance assumed. (b) The divider's MIMs 14 x 14 and
+  20 x 20 um: lag 224-264 mV at tt, D2 - D1 25.6 mV at sf 0 C and the ss 0 C hold fired with 14 x 14. (c) The tail's
+  ramp part removed (S no longer pinned): no change in the lag. (d) The second stage's ramp pull-down MYR removed: no
+  change in the lag, holds fired at ss and sf 0 C. None kept.
+- Open: the taps need a load that does not depend on S (sense and reference gates on a buffered copy of the taps,
+  or a pair whose source follows the taps), with the trips re-centred.
 
 ## Core layout
 
