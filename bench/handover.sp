@@ -2,9 +2,12 @@
 * (rows handover_typ, handover_corners)
 *
 * D1's trip comes first from a ramp of a copy of the core (bench/ip.inc) with the TEG at 0 V. The transient starts from an operating
-* point with VSTO forced to D1 - 0.3 V (the force opens 1 ns after t = 0) and one ring node kicked (the
-* only bench with a kick, DR14), and ends 1 us after the load switch closes, or after 3000 ring periods,
-* or at 1.5 ms (DR13). Time counts from VSTO's rising crossing of D1 - 0.1 V (DR10). Each switch is armed
+* point with VSTO forced to D1 - 0.3 V, the boost controller's and the load's nodes at 0 V, VPSC at 1.25 V (at or
+* above D1 - 0.3 V + 0.3 V for every start; psc's clamp takes it down to its pumping level) and one ring node
+* kicked (the only bench with a kick, DR14). The force holds VSTO there for 40 ring periods and at least 40 us,
+* so that the ring runs and psc settles: the state of the IP while it pumps. From the operating point alone VPSC
+* lies below VSTO, the pass switch conducts, and VCTL reached 10-66 % of VSTO before arming at fs and ff 70 C (R8). The run ends 1 us after the load switch closes,
+* or after 3000 ring periods, or at 1.5 ms (DR13). Time counts from VSTO's rising crossing of D1 - 0.1 V (DR10). Each switch is armed
 * at that crossing while both outputs are at most 0.1 V(VSTO), and is closed at the next rising crossing
 * of its output through 0.9 V(VSTO) (DR1; the arming level VIN + 0.3 V can lie above D1 at 0.6 V with the
 * 0.9 V strap). t_load_us is printed only if the pass switch closed first, closed once, and is still
@@ -15,10 +18,12 @@
 .param strap=0
 Vteg teg 0 dc {vdd}
 Vforce vf 0 dc 0
-Vfctl fctl 0 dc 1 PWL(0 1 1n 1 2n 0)
+* the force: closed (1) until 40 ring periods have passed and 40 us (smooth, so that no step enters the count)
+Bfctl fctl 0 V = 1 - 0.25 * (1 + tanh((v(cnt) - 40) / 0.5)) * (1 + tanh((time - 40u) / 0.2u))
 Bdone done 0 V = (v(vsto) > 0.5) && (v(vload) > 0.9 * v(vsto)) ? 1 : 0
-* the kick: ring node n0 starts at 0 V (the operating point leaves the ring at its metastable point)
-.ic v(xdut.xring.n0)=0
+* the kick: ring node n0 starts at 0 V (the operating point leaves the ring at its metastable point); VCTL and
+* VLOAD start discharged, as in the cold start; VPSC above VSTO, as while the IP pumps
+.ic v(xdut.xring.n0)=0 v(vctl)=0 v(vload)=0 v(xdut.vpsc)=1.25
 .save v(vsto) v(vin) v(vctl) v(vload) v(xdut.vpsc) v(cnt) v(done) v(l09) v(lhalf) v(rctl) v(rld) v(vhi) v(vlo)
 * the widest span across a device, as in the cold start: max(VPSC, VSTO) less min(VSS, VCTL, VLOAD)
 Bvhi vhi 0 V = max(v(xdut.vpsc), v(vsto))

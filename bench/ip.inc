@@ -1,5 +1,5 @@
 * narkick with the bench's external parts (architecture, "Bench conditions"); included by the whole-IP benches.
-* The deck gives Vteg (the TEG's open-circuit voltage, behind 10 ohm here), Vforce and Vfctl, and .param strap.
+* The deck gives Vteg (the TEG's open-circuit voltage, behind 10 ohm here), Vforce and the force control fctl (a source of that node), and .param strap.
 Rteg teg vin 10
 xdut vin 0 vsto vctl vload strap narkick
 * storage: the external 50 pF

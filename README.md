@@ -84,7 +84,8 @@ The core (layout/core.tcl, made by `make layout`; picture by layout/png.py): 110
 wiring, DRC clean in KLayout's and Magic's rules, LVS 52 devices. Floorplan, bottom to top: the divider's MIM ladder
 (CD0-CD7, 200 fF each, under their PMOS diodes, with VSTO plates under N1-N5), the divider row with dummies, the
 matched NMOS of the comparison and the cascodes (common centroid, p-well in deep n-well on S), the matched PMOS
-mirror row (common centroid around MPM), the logic row (D1 left, D2 mirrored right), the tail MZT and CB. Area of
+mirror row (common centroid around MPM), the logic row (D1 left, D2 mirrored right, dref's bias devices and the
+tail MZT in the middle), and the MIMs CB and CX. Area of
 the rest of the IP: not drawn; the pump's flying caps alone are 0.040 mm2 of MIM (estimate from their sizes).
 
 ## Why
@@ -104,7 +105,7 @@ Pass-On Scheme", ISSCC 2011, paper 12.1: one storage capacitor instead of two).
 | pump | 5 cross-coupled stages, 2 x 8 pF cap_mim_m3_1 flying caps a stage (0.040 mm2 of MIM), fed from VIN through RP, 550 kOhm res_xhigh_po: the flying caps pass no DC, so the output current is RP's current: 2.3-2.5 uA into 1.0 V at 0.6 V (pump block bench, `make block B=pump WITH=ring`, tt, ff 70 C and fs 0 C; Design failures, ring and pump entry 12), against 10-100 uA in S1. 240 um input NMOS in deep n-well with the p-well on the stage input, 30 um output PMOS (60 um leaked back from the output at fs). |
 | psc | a cross-coupled doubler stacked on VSTO, 200 fF flying caps driven by CK/CKB (its charge comes from the VIN-side clocks), NMOS in deep n-well on VSTO (DR7), a res_xhigh_po in series (1.93 MOhm in ngspice) so that its strength does not follow the clock rate, an nfet_01v8_lvt diode clamp to VSTO (DR5) and 400 fF from VPSC to VSTO. |
 | sw | pass and load switches, pfet_01v8_lvt 6/0.7 um, both held at VPSC (super cut-off) while open; two cross-coupled level shifters into the VPSC domain; the load's level shifter is gated by NOT(pass gate) and DET2, so the load closes only after the pass switch (DR3); HALT = NOT(load gate). Static CMOS on VSTO, so the gates sit at VSTO or VPSC from power-up (DR16). |
-| core | rsel, dref, det1, det2. rsel: eight pfet_01v8_lvt diodes (W 1, L 8) in their own n-wells divide VSTO, each with 200 fF of MIM across it, so the ratio holds at any slope; taps N4-N6; a PMOS with its gate on STRAP shorts the top two (0.9 V strap): STRAP drives one gate, so no level of it can crowbar (DR15). dref: the comparison of the plan's off-current detectors, an nfet_01v8 (MS1, 6 units of W 1 L 1) at N5 against an nfet_01v8_lvt (MP2, 5 units) at N6, both flavours of one polarity (DR12); its tail is zero-Vgs LVT units (gate tied to source) plus a mirror of C dV/dt from a 200 fF MIM; three cascodes split MS1's current 3:2:1 to VSTO, D1 and D2. det1/det2: each compares its share with a PMOS mirror of MP2's current (D1 3 + 1 units, D2 2 + 1), a switched unit giving hysteresis, a second stage and two inverters; D2's offset comes from its own cascode and mirror sizes. |
+| core | rsel, dref, det1, det2. rsel: eight pfet_01v8_lvt diodes (W 1, L 8) in their own n-wells divide VSTO, each with 200 fF of MIM across it, so the ratio holds at any slope; taps N4-N6; a PMOS with its gate on STRAP shorts the top two (0.9 V strap): STRAP drives one gate, so no level of it can crowbar (DR15). dref: the comparison of the plan's off-current detectors, an nfet_01v8 (MS1, 6 units of W 1 L 1) at N5 against an nfet_01v8_lvt (MP2, 5 units) at N6, both flavours of one polarity (DR12); its tail is one nfet_01v8_lvt (W 0.42, L 1) with its gate on tap N6, 0.3 V at either strap's trip, so that the pair runs about 100x above the LVT off-current floor at 0 C, plus a mirror of C dV/dt from a 200 fF MIM; 50 fF from the mirror node PM to VSS sets the reference mirror up while VSTO ramps (Design failures, core entry 30); three cascodes split MS1's current 3:2:1 to VSTO, D1 and D2. det1/det2: each compares its share with a PMOS mirror of MP2's current (D1 3 + 1 units, D2 2 + 1), a switched unit giving hysteresis, a second stage and two inverters; D2's offset comes from its own cascode and mirror sizes. |
 
 States: PUMPING (VSTO below D1) -> PASSED (DET1 high: pass switch closed, boost controller powered) ->
 READY (DET1 and DET2 high: load switch closed, ring halted). Below D2's falling trip the load switch opens

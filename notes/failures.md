@@ -476,6 +476,11 @@ of the devices alone (build/, not committed).
   On the schematic (`signoff sim signoff/narkick.toml BENCH --schematic`): drain met at every corner (1.47-6.16 nA),
   pump_out met at every corner (229.7-1370 nA), coldstart_corners met at tt, ss and fs (54.8-447 us), handover_corners
   met at ss (3.3-135 us); det: D1 0.810-0.874 V (0.9 V strap) and 1.108-1.208 V (1.2 V strap), D2 - D1 33.2-61.2 mV.
+- Still open: over holds longer than any bench's (40 ms, approached at 50 mV/us, 1.2 V strap, bench/block/core.sp's
+  netlist in a probe deck), DET1 fires 20-50 mV (tt 27 C), 50-100 mV (fs 0 C) and 100-150 mV (ss 0 C) below the
+  slow-ramp trip, after 1.4-23 ms: the taps and the reference mirror settle to their DC state in milliseconds at
+  0 C, and that state trips lower (entry 31). At ff 70 C no hold 50-150 mV below fired. The benches' holds (at most
+  1 ms) do not reach it.
 - Cost (open): the lag grows. bench/block/core.sp: 241-324 mV at 50 mV/us; on the 5 mV/us ramp from 0 V DET1 fires
   86-289 mV late, and not below 1.45 V at tt 27, ss 0 and fs 0 C. In the typical cold start (coldstart --corner tt,
   schematic) pass_late went from 71.2 to 146.8 mV, and the 0.6 V peaks stay over 1.45 V. Cause, read at tt on the
