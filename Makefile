@@ -3,6 +3,8 @@
 #   make test       what CI runs: everything built, `signoff run` on signoff/core.toml and signoff/narkick.toml,
 #                   the pending list, the time
 #   make layout     the core's layout (layout/core.tcl in Magic) -> build/layout/core.gds
+#   make model      the real-number model (model/, Verilator) -> build/model/; make model-check: its closed-form checks
+#   make pytest     narkick/'s tests (tests/, pytest from build/venv: .ci/run installs it, or `make venv`)
 #   make block B=ring CORNER=tt TEMP=27 VDD=0.3 [WITH="ring"]   one block bench (bench/block/B.sp) in its own run folder
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
@@ -13,13 +15,13 @@ CORNER ?= tt
 TEMP ?= 27
 VDD ?= 0.3
 
-.PHONY: all netlist block test clean layout crossings
+.PHONY: all netlist block test clean layout crossings model model-check model-example pytest venv
 
 # CI: every netlist and the core's layout, the whole sign-off run of each configuration (the drawn core alone,
 # then the whole IP), the pending list and the run's time (DR13). The verdict is signoff's last line; `signoff
 # run` exits non-zero on FAIL or ERROR, and so does this target (it runs both before it fails).
 CONFIGS := signoff/core.toml signoff/narkick.toml
-test: netlist layout
+test: netlist layout model model-check pytest
 	@start=$$(date +%s); rc=0; \
 	for c in $(CONFIGS); do \
 	  t0=$$(date +%s); echo "== signoff run $$c"; \
@@ -29,6 +31,35 @@ test: netlist layout
 	echo "== signoff/pending (rows and parts not met or not built yet)"; cat signoff/pending; \
 	echo; echo "CI time: $$(( $$(date +%s) - start )) s for signoff run on $(CONFIGS)"; \
 	exit $$rc
+
+# ---- Python: narkick/ (measurement code) and its tests; pytest pinned in requirements-test.txt, in build/venv
+VENV ?= build/venv
+venv:
+	python3 -m venv $(VENV) && $(VENV)/bin/pip install -q -r requirements-test.txt
+pytest:
+	@test -x $(VENV)/bin/python || { echo "no $(VENV): run make venv (pytest from requirements-test.txt)"; exit 1; }
+	$(VENV)/bin/python -m pytest -q tests
+
+# ---- the real-number model (model/): Verilator 5, `real` signals; figures as `name = number` lines
+#   build/model/Vtb_narkick  one case: +params=FILE +case=coldstart|handover [+set=name:value,...]
+#   build/model/Vtb_checks   the closed-form checks (tests/cases/model_*.txt): PASS/FAIL a case, non-zero on a FAIL
+#   make model-example       model/params_tt_example.txt: the 50 pF hand-over and cold start, the 10 nF cold start
+# Builds run one at a time, their C++ on one core (-j 1), with Verilator's own optimisation flags only.
+VERILATOR ?= verilator
+MODEL_SRC := model/narkick_params.sv model/narkick.sv
+model: build/model/Vtb_narkick build/model/Vtb_checks
+build/model/V%: model/%.sv $(MODEL_SRC)
+	@mkdir -p build/model
+	$(VERILATOR) --binary --timing -j 1 -Mdir build/model/$* --top-module $* -o V$* $(MODEL_SRC) $< \
+	  >build/model/$*.log 2>&1 || { cat build/model/$*.log; exit 1; }
+	cp build/model/$*/V$* $@
+model-check: build/model/Vtb_checks
+	build/model/Vtb_checks +verilator+quiet +dir=tests/cases
+# the 10 nF run keeps C_B and C_L at 2 % of C_STO, as on the 50 pF benches
+model-example: build/model/Vtb_narkick
+	@for a in "+case=handover" "+case=coldstart" "+case=coldstart +set=c_sto_f:10e-9,c_b_f:200e-12,c_l_f:200e-12"; do \
+	  echo "== build/model/Vtb_narkick +params=model/params_tt_example.txt $$a"; \
+	  build/model/Vtb_narkick +verilator+quiet +params=model/params_tt_example.txt $$a || exit 1; done
 
 all: netlist
 	signoff sim signoff/narkick.toml coldstart --corner tt

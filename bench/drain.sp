@@ -90,7 +90,7 @@ tran 10n $tends 0 50n uic
 let tper = $tpers
 let th = $ths
 let tr = $trs
-let imax = -1
+let imax = -1e30
 let dmin = 10
 let det1max = 0
 let det2max = 0

@@ -6,7 +6,7 @@
 * above D1 - 0.3 V + 0.3 V for every start; psc's clamp takes it down to its pumping level) and one ring node
 * kicked (the only bench with a kick, DR14). The force holds VSTO there for 40 ring periods and at least 40 us,
 * so that the ring runs and psc settles: the state of the IP while it pumps. From the operating point alone VPSC
-* lies below VSTO, the pass switch conducts, and VCTL reached 10-66 % of VSTO before arming at fs and ff 70 C (R8). The run ends 1 us after the load switch closes,
+* lies below VSTO, the pass switch conducts, and VCTL reached 11-66 % of VSTO before arming at fs and ff 70 C (R8). The run ends 1 us after the load switch closes,
 * or after 3000 ring periods, or at 1.5 ms (DR13). Time counts from VSTO's rising crossing of D1 - 0.1 V (DR10). Each switch is armed
 * at that crossing while both outputs are at most 0.1 V(VSTO), and is closed at the next rising crossing
 * of its output through 0.9 V(VSTO) (DR1; the arming level VIN + 0.3 V can lie above D1 at 0.6 V with the

@@ -1,0 +1,76 @@
+`timescale 1s / 1fs
+// tb_checks: the model against answers known in closed form, each to 1 %. Every case is a cold start from
+// VSTO = 0 V; its parameter file is tests/cases/model_<case>.txt (+dir=DIR gives another folder), and the
+// expected figure is computed here from that file's values:
+//   const_current   I flat, no drain, flat lag:  t_pass = N / f_ck + C_STO (D1 + lag) / I
+//   thevenin        two pump points (Voc, R):    t_pass = R C_STO ln(Voc / (Voc - D1))
+//   passon_cb0      C_B at 0 V:                  V1 = C_STO V0 / (C_STO + C_B)
+//   passon_cbv      C_B from v_b0_v, decaying through R_B until the pass-on at t_pass:
+//                                                V1 = (C_STO V0 + C_B V_B0 exp(-t_pass / (R_B C_B))) / (C_STO + C_B)
+//   thevenin_rb     after the pass-on, R_B on the node: t_load - t_pass = R' C' ln((Voc' - V1) / (Voc' - D2 - lag2)),
+//                   R' = R || R_B, Voc' = Voc R_B / (R + R_B), C' = C_STO + C_B
+// Prints PASS or FAIL per case; any FAIL, or a run that timed out, ends with a non-zero exit.
+module tb_checks;
+  import narkick_pkg::*;
+  real vin, vsto0, vsto, vctl, vload, time_s, t_pass_s, v_pass_v, v_passed_v, t_load_s, vsto_max_v;
+  bit  run, kicked, det1, det2, pass, load, halt, ck, done, timed_out, pass_reopened;
+  int  steps, n_pass;
+  narkick dut (.*);
+
+  string dir;
+  int fails = 0;
+
+  task automatic run_case(string name, output params p);
+    p = new({dir, "/model_", name, ".txt"});
+    p.take();
+    dut.p = p;
+    vin = p.vin_v; vsto0 = 0.0; kicked = 0;
+    run = 0;
+    #1e-9 run = 1;
+    @(posedge done or posedge timed_out);
+  endtask
+
+  task automatic check(string name, string figure, real got, real want);
+    real err = (got - want) / want;
+    bit ok = !timed_out && got >= 0.0 && err <= 0.01 && err >= -0.01;
+    string verdict = ok ? "PASS" : "FAIL";
+    string note = "";
+    if (timed_out) note = ", the run timed out";
+    if (!ok) fails++;
+    $display("%s %s: %s = %.6g, closed form %.6g (%.4f %%)%s", verdict, name, figure, got, want, err * 100.0, note);
+  endtask
+
+  initial begin
+    params p;
+    real r, voc, rp, vocp;
+    if (!$value$plusargs("dir=%s", dir)) dir = "tests/cases";
+
+    run_case("const_current", p);
+    check("const_current", "t_pass_s", t_pass_s,
+          p.ring_start_periods / p.ring_f.at(p.vin_v) + p.c_sto_f * (p.d1_rise_v + p.d1_lag.at(0.0)) / p.pump_i.at(0.0));
+
+    run_case("thevenin", p);
+    r = (p.pump_i.x[1] - p.pump_i.x[0]) / (p.pump_i.y[0] - p.pump_i.y[1]);
+    voc = p.pump_i.x[0] + p.pump_i.y[0] * r;
+    check("thevenin", "t_pass_s", t_pass_s, r * p.c_sto_f * $ln(voc / (voc - p.d1_rise_v)));
+
+    run_case("passon_cb0", p);
+    check("passon_cb0", "v_passed_v", v_passed_v, p.c_sto_f * v_pass_v / (p.c_sto_f + p.c_b_f));
+
+    run_case("passon_cbv", p);
+    check("passon_cbv", "v_passed_v", v_passed_v, (p.c_sto_f * v_pass_v + p.c_b_f * p.v_b0_v
+          * $exp(-t_pass_s / (p.r_b_ohm * p.c_b_f))) / (p.c_sto_f + p.c_b_f));
+
+    run_case("thevenin_rb", p);
+    r = (p.pump_i.x[1] - p.pump_i.x[0]) / (p.pump_i.y[0] - p.pump_i.y[1]);
+    voc = p.pump_i.x[0] + p.pump_i.y[0] * r;
+    rp = r * p.r_b_ohm / (r + p.r_b_ohm);
+    vocp = voc * p.r_b_ohm / (r + p.r_b_ohm);
+    check("thevenin_rb", "t_load_s - t_pass_s", t_load_s - t_pass_s,
+          rp * (p.c_sto_f + p.c_b_f) * $ln((vocp - v_passed_v) / (vocp - p.d2_rise_v - p.d2_lag.at(0.0))));
+
+    if (fails > 0) $fatal(1, "model checks: %0d of 5 FAIL", fails);
+    $display("model checks: 5 of 5 PASS");
+    $finish;
+  end
+endmodule

@@ -5,14 +5,15 @@ capacitor, passes that capacitor with its charge to the boost controller at D1's
 strap), then closes the load switch at D2.
 
 **Status: second cut, core drawn; sign-off SIGNOFF OPEN.** The five blocks are transistors; the core (D1, D2 and
-the range select) is drawn, DRC-clean, LVS-matched and extracted, and every bench simulates it extracted. The
-typical rows are met; at the corners the detector rows are met on the extracted core, while the cold start and
-hand-over at some corners, the lag and peaks at 70 C and 0.6 V, the mismatch row, the pump at 0 C and the drain at ss and
-fs 70 C are not,
-and stand in signoff/pending with their reasons. The model and the datasheet are the next stage. Every figure
-below is from run **S2**: `signoff run signoff/narkick.toml -j 6` on a clean clone of commit 9dc4631 and
-`signoff run signoff/core.toml` on a clean clone of commit a1a6e65 (the same design), 2026-12-21; S2 is named
-wherever it is cited. S1 is the sign-off run of the first cut (clean clone of commit 4e02252, 2026-12-20).
+the range select) is drawn, DRC-clean, LVS-matched and extracted, and every bench simulates it extracted. Every
+locked row of the transistors is met at every corner, typical and corners alike, but for D2 - D1 under mismatch
+(three recorded designs). The project's own rows on the detectors' lag (pass_late) and the peaks at 0.6 V and at
+70 C are not met, and the pass switch now closes 174 mV late at typical (71 mV before the core's last change): they
+stand in signoff/pending with their reasons. The real-number model and the measurement code are built and tested;
+the model's block runs, its bench and the datasheet are the next stage. Every figure below is from run **S4**:
+`signoff run signoff/core.toml`, then `signoff run signoff/narkick.toml -j 8`, on a clean clone of commit 5d78e36,
+2026-12-21; S4 is named wherever it is cited. S2 is the run of the previous core (commit 9dc4631), S1 that of the
+first cut (commit 4e02252).
 
 ```
               10R
@@ -34,7 +35,7 @@ wherever it is cited. S1 is the sign-off run of the first cut (clean clone of co
                                                             +-----------+
 ```
 
-## Results (run S2)
+## Results (run S4)
 
 "Typical" is tt, 0.3 V, 27 C; "corners" are tt, ss, ff, sf, fs at 0.4 and 0.6 V (the TEG's open-circuit voltage)
 and 0 and 70 C as each row names; "mismatch" is 30 fixed-seed samples at each corner and temperature. The source of
@@ -43,45 +44,44 @@ the core alone, extracted. Ranges are over the runs that gave a figure; runs wit
 
 | Row (limit) | Source | Typical | Corners: range (worst at) | Mismatch | Status |
 |---|---|---|---|---|---|
-| coldstart_typ: 0 V to load closed, pass first (<= 2000 us) | sch | 1125 us (pass at 687 us) | - | - | met |
-| coldstart_corners (<= 2000 us) | sch | - | 31.1-312 us over 17 of 20; withheld at ff 0 C 0.4 V and sf 0 C 0.4 V (the pass switch closed below D1 - 20 mV) and fs 0 C 0.4 V (the load closed below D1 - 20 mV) | - | pending |
+| coldstart_typ: 0 V to load closed, pass first (<= 2000 us) | sch | 807.0 us (pass at 689.5 us) | - | - | met |
+| coldstart_corners (<= 2000 us) | sch | - | 52.3-528.5 us, all 20 (528.5 at fs 0 C 0.4 V) | - | met |
 | startup_typ: VSTO >= VIN + 0.3 V (<= 1000 us) | sch | 186.6 us (f_ck 203 kHz) | - | - | met |
-| startup_corners (<= 1000 us) | sch | - | 10.7-140.8 us (all 20) | - | met |
-| handover_typ, both straps (<= 1000 us) | sch | 213.8 us (0.9 V strap), 583.4 us (1.2 V strap) | - | - | met |
-| handover_corners (<= 1000 us) | sch | - | 2.6-238 us over 29 of 40; withheld at ff 70 C (4) and fs (7): a switch closed before arming | - | pending |
-| d1_trip_09 (0.75-1.05 V) | ext | 0.932 V (0 C), 0.870 V (70 C) | 0.859-0.968 V | - | met |
-| d1_trip_12 (1.05-1.35 V) | ext | 1.236 V (0 C), 1.190 V (70 C) | 1.157-1.248 V | - | met |
-| d2_above_d1 (>= 30 mV) | ext | 75.3 mV (0 C), 60.6 mV (70 C) | 42.0-87.3 mV (42.0 at sf 70 C) | - | met |
-| d2_above_d1_mismatch (>= 30 mV, every sample) | ext | - | - | 239 of 300 samples at or over 30 mV, 28 under (down to 0 mV), 33 without a figure | pending |
-| pump_out: into 1.0 V from 0.4 V (>= 200 nA) | sch | - | 528-1746 nA at 70 C (the period count jumped at ff and tt 70 C, so those averages span short windows); withheld at tt, ff, fs 0 C (a detector high at 1.0 V held: Design failures, core entry 29); ss and sf 0 C ran past the bench's minutes | - | pending |
-| drain: from VSTO below D1, 70 C (<= 40 nA) | sch | 1.28 nA (tt, 70 C) | 1.02-5.37 nA over 5 of 10; withheld at ss 70 C (both straps) and fs 70 C (0.9 V strap): DET1 high inside the hold (Design failures, core entry 29); ff 70 C ran past the bench's minutes. Met in S1 with the first-cut core | - | pending |
-| input_power: 0.3 V, VSTO held at 1.0 V (<= 4 uW) | sch | 0.814 uW (143 nA into 1.0 V, f_ck 200 kHz) | - | - | met |
-| model_agreement (<= 20 %) | model | no model yet | - | - | pending |
-| startup_250mv (stretch, <= 1000 us) | sch | - | 158-288 us at sf, ss and tt 70 C; the other 7 runs do not start at 0.25 V | - | stretch, printed |
-| handover_10nf (stretch, <= 100 ms) | model | no model yet | - | - | stretch, printed |
-| pass_late (project, <= 100 mV) | sch | 71.2 mV | -167 to 261 mV: over 100 mV at every 70 C point and at 0.6 V | - | typical met, corners pending |
-| pwrup_ratio (project, <= 0.1) | ext | 0.080 (0 C), 0.073 (70 C) | 0.063-0.090 | - | met |
-| vsto_peak (project, <= 1.45 V) | sch | 1.418 V | 1.149-1.675 V: over at all 10 points at 70 C | - | typical met, corners pending |
-| vpsc_peak, vdev_peak (project, <= 1.8 V) | sch | 1.663 V | 1.418-2.002 V: over at 11 of 20 | - | typical met, corners pending |
-| vsto/vpsc/vdev_peak_ho (project, hand-over) | sch | 1.407 V / 1.652 V / 1.652 V | VSTO 0.60-1.666 V, VPSC up to 2.08 V | - | typical met, corners pending |
-| d1_trip_12_drawn (core alone, 1.05-1.35 V) | ext | 1.2093 V (tt 27 C) | 1.2114 V (ss 0 C), 1.2168 V (ff 70 C) | - | met |
+| startup_corners (<= 1000 us) | sch | - | 10.7-140.9 us, all 20 | - | met |
+| handover_typ, both straps (<= 1000 us) | sch | 216.2 us (0.9 V strap), 345.2 us (1.2 V strap) | - | - | met |
+| handover_corners (<= 1000 us) | sch | - | 20.3-259.9 us, all 40 (259.9 at fs 0 C 0.4 V, 1.2 V strap) | - | met |
+| d1_trip_09 (0.75-1.05 V) | ext | 0.857 V (0 C), 0.848 V (70 C) | 0.824-0.938 V | - | met |
+| d1_trip_12 (1.05-1.35 V) | ext | 1.145 V (0 C), 1.169 V (70 C) | 1.123-1.221 V | - | met |
+| d2_above_d1 (>= 30 mV) | ext | 34.2 mV (0 C), 58.2 mV (70 C) | 34.2-60.4 mV (34.2 at tt 0 C) | - | met |
+| d2_above_d1_mismatch (>= 30 mV, every sample) | ext | - | - | 213 of 300 samples at or over 30 mV, 87 under (down to -9.1 mV) | pending |
+| pump_out: into 1.0 V from 0.4 V (>= 200 nA) | sch | - | 229.9-1377 nA (229.9 at fs 0 C) | - | met |
+| drain: from VSTO below D1, 70 C (<= 40 nA) | sch | 2.70 / 3.45 nA (0.9 / 1.2 V strap) | 1.36-6.42 nA (6.42 at ff, 1.2 V strap) | - | met |
+| input_power: 0.3 V, VSTO held at 1.0 V (<= 4 uW) | sch | 0.814 uW (144 nA into 1.0 V, f_ck 200 kHz) | - | - | met |
+| model_agreement (<= 20 %) | model | no model bench yet | - | - | pending |
+| startup_250mv (stretch, <= 1000 us) | sch | - | 157.8-288.1 us at sf, ss and tt 70 C; the other 7 runs do not start at 0.25 V | - | stretch, printed |
+| handover_10nf (stretch, <= 100 ms) | model | no model bench yet | - | - | stretch, printed |
+| pass_late (project, <= 100 mV) | sch | 173.9 mV | 133-479 mV, over at all 20 | - | pending (typical too) |
+| pwrup_ratio (project, <= 0.1) | ext | 0.080 (0 C), 0.074 (70 C) | 0.064-0.091 | - | met |
+| vsto_peak (project, <= 1.45 V) | sch | 1.355 V | 1.428-1.844 V: over at 18 of 20 | - | typical met, corners pending |
+| vpsc_peak, vdev_peak (project, <= 1.8 V) | sch | 1.598 V | 1.684-2.268 V: over at 15 of 20 | - | typical met, corners pending |
+| vsto/vpsc/vdev_peak_ho (project, hand-over) | sch | 1.328 V / 1.571 V / 1.571 V | VSTO 1.07-1.768 V, VPSC up to 2.192 V: over at 16 of 40 | - | typical met, corners pending |
+| d1_trip_12_drawn (core alone, 1.05-1.35 V) | ext | 1.1238 V (tt 27 C) | 1.1772 V (ss 0 C), 1.2116 V (ff 70 C) | - | met |
 
-Other figures from S2: the open ratios of the cold start stay at or under 0.023 (pass) and 0.00067 (load) wherever
-the run hands over; the pump's input node PIN falls to -1.68 V at 0.6 V (pin_min_v; the first stage's p-well in deep
-n-well takes it as reverse bias); the lag of D1 at 50 mV/us is 78-368 mV (d1_lag_mv); the hysteresis at 70 C is
-152-283 mV (1.2 V strap), and D2's falling trip lies 26-68 mV above D1's; at 0 C the down ramp finds no falling trip.
-Read from a saved waveform of the typical cold start (the deck of the final CI run, rerun with its nodes written):
-DET1 rises at 687 us with VSTO at 1.304 V; VSTO then climbs to 1.418 V at 1099 us, the pump's ceiling at 0.3 V
-with the boost controller's load, while DET2 stays low, and DET2 rises at 1125 us as VSTO sags back through
-1.26 V. D2 switches about 130 mV above its slow-ramp trip: the met cold-start row rests on the pump's ceiling lying
-above that point (listed: core_dynamics). PIN stays at VSS at 0.3 V; VPSC peaks at 1.663 V.
+Other figures from S4: the open ratios of the cold start stay at or under 0.023 (pass) and 0.00067 (load) in all 21 runs; the load
+closes 6.1-117.5 us after the pass switch (lead_us); the pump's input node PIN falls to -1.678 V at 0.6 V
+(pin_min_v; listed: pump_pin); D1's lag at 50 mV/us (d1_lag_mv) is 390 mV at ff 70 C, and at the other corners DET1
+rises only once det's ramp has stopped at D1 + 0.4 V, or not within the run at 0 C; the hysteresis at 70 C is
+130-218 mV (1.2 V strap), and D2's falling trip lies 69-78 mV above D1's; at 0 C the down ramp finds no falling trip.
+Over holds longer than the benches' (40 ms, a probe deck on the core's schematic) D1 trips 20-150 mV under its
+slow-ramp trip at tt 27 C and at 0 C (listed: core_dc_trip). Each run ended inside half of its bench's minutes (the
+longest: hand-over and drain 289 s of 900 and 1200 s), and S4 took 27.6 minutes on 8 cores.
 
-### Layout (run S2)
+### Layout (run S4)
 
 ![core layout](doc/core_layout.png)
 
-The core (layout/core.tcl, made by `make layout`; picture by layout/png.py): 11059 um2 (core.area_um2), 666 fF of
-wiring, DRC clean in KLayout's and Magic's rules, LVS 52 devices. Floorplan, bottom to top: the divider's MIM ladder
+The core (layout/core.tcl, made by `make layout`; picture by layout/png.py): 10774 um2 (core.area_um2), 655 fF of
+wiring, DRC clean in KLayout's and Magic's rules, LVS: 53 devices and 5 ports match. Floorplan, bottom to top: the divider's MIM ladder
 (CD0-CD7, 200 fF each, under their PMOS diodes, with VSTO plates under N1-N5), the divider row with dummies, the
 matched NMOS of the comparison and the cascodes (common centroid, p-well in deep n-well on S), the matched PMOS
 mirror row (common centroid around MPM), the logic row (D1 left, D2 mirrored right, dref's bias devices and the
@@ -130,13 +130,15 @@ clocked logic, so there is no OpenROAD flow.
 ```
 make            # netlists (xschem -> build/netlist), then the typical cold start: signoff sim ... coldstart --corner tt
 make layout     # the core's layout: layout/core.tcl in Magic -> build/layout/core.gds (never committed)
-make test       # what CI runs: netlists, layout, signoff run on signoff/core.toml and signoff/narkick.toml, signoff/pending, the time
+make test       # what CI runs: netlists, layout, the model and its checks, pytest, signoff run on signoff/core.toml and
+                #   signoff/narkick.toml, signoff/pending, the time (`make venv` first: pytest from requirements-test.txt)
+make model      # the real-number model (model/, Verilator) -> build/model/; make model-check runs its closed-form checks
 make crossings  # the crossing runs outside CI (bench/crossings.toml; results in doc/crossings.md)
 make block B=pump WITH=ring CORNER=ss TEMP=0 VDD=0.4   # one block bench (bench/block/), its own run folder
 ```
 
 The project needs `signoff`, the project's sign-off tool (installed on the machine; `signoff help`), with
-xschem, ngspice 45, Magic, Netgen, KLayout and the sky130A kit under $PDK_ROOT. `signoff run` prints a verdict as
+xschem, ngspice 45, Magic, Netgen, KLayout, Verilator 5, Python 3 with venv, and the sky130A kit under $PDK_ROOT. `signoff run` prints a verdict as
 its last line; only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list (signoff/pending), which CI prints; FAIL and ERROR fail CI.
 
@@ -149,6 +151,8 @@ list (signoff/pending), which CI prints; FAIL and ERROR fail CI.
 | layout/ | core.tcl, the core's drawing (Magic, the kit's device cells); png.py, which makes doc/core_layout.png |
 | bench/*.sp | the sign-off benches (plain ngspice decks); bench/block/ the block benches; bench/crossings.toml the crossing runs |
 | signoff/ | narkick.toml (the whole IP, kind models), core.toml (the drawn core, kind analog), narkick.limits.toml (the locked limits), pending (what is not met or not built) |
-| tests/faults/ | the planted faults (patches applied to a copy by signoff's faults check) |
+| model/ | the real-number model of the IP (narkick.sv, its parameter reader narkick_params.sv, tb_narkick.sv for one case, tb_checks.sv for the closed-form checks, params_tt_example.txt an illustration) |
+| narkick/ | Python product code: measure.py (crossings, means over whole periods, the two-point Thevenin fit, the waveform reader) |
+| tests/ | test_measure.py (pytest), cases/ (inputs the project writes, with their generator), faults/ (the planted faults: patches applied to a copy by signoff's faults check) |
 | doc/ | design_review.rst (each review finding, its fix and the run that covers it), crossings.md (the crossing runs), core_layout.png |
 | notes/failures.md | each design failure met: symptom, cause, fix |

@@ -36,15 +36,41 @@ listed in signoff/pending and in the review table (narkick: design review table,
 
 The det bench does not use VIN, so ff_hot_lo and ff_hot_250 give the same det and strapmid figures.
 
+## Results on the core with the tail on N6 (run CX2)
+
+Run CX2: the core-related benches again, on a clone of commit 5d78e36 (the design of run S4) after S4 itself,
+2026-12-21: `signoff sim bench/crossings.toml BENCH -j 5` for det, drain, strapmid and pump. The ring and pump are
+those of X1, so its start-up figures stand.
+
+| Bench (block) | ss_cold_hi | ff_hot_lo | ff_hot_250 | ff_rc_hi | ss_rc_lo | Limit |
+|---|---|---|---|---|---|---|
+| det: D1, 0.9 V strap (V) (core) | 0.938 | 0.877 | 0.877 | 0.877 | 0.951 | 0.75-1.05 |
+| det: D1, 1.2 V strap (V) | 1.221 | 1.211 | 1.211 | 1.211 | 1.227 | 1.05-1.35 |
+| det: D2 - D1, smaller strap (mV) | 45.7 | 60.4 | 60.4 | 60.9 | 44.9 | >= 30 |
+| det: power-up ratio | 0.069 | 0.064 | as ff_hot_lo | 0.055 | 0.085 | <= 0.1 |
+| det: lag at 50 mV/us, 1.2 V strap (mV) | over 400 (withheld) | 390 | as ff_hot_lo | 388 | over 400 (withheld) | (R1: pass_late <= 100) |
+| strapmid: STRAP current, STRAP at VSTO/2 (nA) (core, DR15) | 0.007 | 0.004 | 0.004 | 0.008 | 0.013 | <= 10 |
+| strapmid: core's draw below 0.7 V, STRAP at VSTO/2 (nA) | 0.67 | 2.02 | 2.02 | 2.26 | 0.63 | <= 10 |
+| strapmid: DET1 / DET2 rise, STRAP at VSTO/2 (V) | 1.326 / 1.364 | 1.009 / 1.037 | as ff_hot_lo | 1.013 / 1.040 | 1.333 / 1.371 | (not a supported strap) |
+| drain: from VSTO at D1 - 100 .. - 20 mV (nA) (psc, sw, core) | -2.8 (holds -3.0, -3.5, -2.8) | 8.89 | **error** | 8.08 | 0.32 | <= 40 |
+| pump: net current into 1.0 V (nA) (ring, pump, whole IP) | 2296 | 232.8 | **timed out** | 1086 | 310.0 | >= 200 |
+| pump: input power (uW) | 28.1 | 10.1 | - | 30.8 | 1.55 | (<= 4 at tt 0.3 V only) |
+
+At ss_cold_hi every drain hold read a current into VSTO: psc, fed from the VIN side at 0.6 V, pushes charge into
+the storage node; the deck printed -1 nA for it, a bench fault since mended (Design failures, Benches). The drain
+error at ff_hot_250 is X3's: no ring period to hold for.
+
 ## Cases
 
 - **X1, drain at slow, cold crossings: the core fires inside a hold.** ss_cold_hi and ss_rc_lo: DET1 (and at ss_rc_lo
   DET2) went high during the hold at D1 - 20 mV (det1_v 0.92 and 0.94 V): the pass switch closed and the hold read
-  293 nA (R_B). The third design's DC trip lies below its slow-ramp trip (Design failures, core entry 21); the
-  drain row is held at 70 C, where the holds stay low. Listed in signoff/pending (core_dc_trip).
+  293 nA (R_B). The third design's DC trip lay below its slow-ramp trip (Design failures, core entry 21). Mended by
+  the tail on N6 and the mirror capacitor (core entry 30): in run CX2 every hold stays low (det1_v under 1 uV).
+  Holds longer than the bench's (40 ms) still fire the core below its slow-ramp trip at 0 C (listed: core_dc_trip).
 - **X2, pump bench past its 10 minutes at ss 0 C.** ss_cold_hi and ss_rc_lo (and ff_hot_250): the whole-IP pump run
-  did not finish in 10 minutes with eight other simulations on the machine's 8 cores. Listed (crossing_pump_time);
-  the sign-off's own pump runs are timed in run S2.
+  did not finish in 10 minutes with eight other simulations on the machine's 8 cores. In run CX2, with the detectors
+  low at 1.0 V, both ss crossings finished inside the 10 minutes (2296 and 310 nA); ff_hot_250 still times out, as
+  the ring does not start there (X3). The sign-off's own pump runs (20 minutes) took at most 281 s in run S4.
 - **X3, start-up at 250 mV, fast and hot.** ff_hot_250: the ring does not start (as at the stretch row's other fast
   corners: pfet_01v8_lvt leakage beats the starved pull-downs); the drain deck then has no ring period and stops
   with an error. The stretch row startup_250mv is printed, gating nothing.

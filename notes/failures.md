@@ -56,6 +56,17 @@ named, on the commit that met the failure, and from the sign-off runs named in t
   (the deck is S2's); the pump runs at ss and sf 0 C, where a detector stays high and HALT stops the ring, run to
   the 20 ms stop inside the bench's 20 minutes. A step (time > 25 us) in that stop's B source had, before that,
   cut the time step and made the period count jump at tt 70 C: measurement aids stay smooth (tanh).
+- **The hand-over started with the pass switch conducting.** Symptom: 11 of 40 hand-overs withheld in S2 (and 12
+  on the core of entry 30), "a switch closed before arming", at ff 70 C and fs; S2's pending text blamed the core.
+  Cause, read from the deck of the ff 70 C, 1.2 V strap run with VCTL, PG and VPSC written: from the operating point
+  with VSTO forced, VPSC sits 0.1 V below VSTO, the pass switch conducts, and VCTL starts at 0.8 V; it decays
+  through R_B C_B (30 us) and still stood at 11-66 % of VSTO when VSTO crossed D1 - 0.1 V. DET1 stayed low. Fix:
+  the hand-over starts from the pumping state (VSTO held 40 ring periods and 40 us, VCTL and VLOAD at 0 V, VPSC at
+  1.25 V): all 40 hand-overs closed (run S4).
+- **The drain bench printed -1 nA where every hold was negative.** Symptom: the crossing run of the drain bench at
+  ss 0 C, 0.6 V printed i_na = -1 with its three holds at -3.0, -3.5 and -2.8 nA (psc then pushes charge into VSTO
+  from the VIN side). Cause: the largest hold started from -1. Fix: it starts from -1e30; every sign-off figure of S4
+  was positive, so none moved.
 
 ## Ring and pump
 
