@@ -48,9 +48,9 @@ pytest:
 VERILATOR ?= verilator
 MODEL_SRC := model/narkick_params.sv model/narkick.sv
 model: build/model/Vtb_narkick build/model/Vtb_checks
-build/model/V%: model/%.sv $(MODEL_SRC)
+build/model/V%: model/%.sv $(MODEL_SRC) model/narkick_dut.svh
 	@mkdir -p build/model
-	$(VERILATOR) --binary --timing -j 1 -Mdir build/model/$* --top-module $* -o V$* $(MODEL_SRC) $< \
+	$(VERILATOR) --binary --timing -j 1 +incdir+model -Mdir build/model/$* --top-module $* -o V$* $(MODEL_SRC) $< \
 	  >build/model/$*.log 2>&1 || { cat build/model/$*.log; exit 1; }
 	cp build/model/$*/V$* $@
 model-check: build/model/Vtb_checks

@@ -12,10 +12,7 @@
 // Prints PASS or FAIL per case; any FAIL, or a run that timed out, ends with a non-zero exit.
 module tb_checks;
   import narkick_pkg::*;
-  real vin, vsto0, vsto, vctl, vload, time_s, t_pass_s, v_pass_v, v_passed_v, t_load_s, vsto_max_v;
-  bit  run, kicked, det1, det2, pass, load, halt, ck, done, timed_out, pass_reopened;
-  int  steps, n_pass;
-  narkick dut (.*);
+  `include "narkick_dut.svh"
 
   string dir;
   int fails = 0;
@@ -29,6 +26,12 @@ module tb_checks;
     #1e-9 run = 1;
     @(posedge done or posedge timed_out);
   endtask
+
+  // the two pump points as a Thevenin source: R = (v2 - v1) / (i1 - i2), Voc = v1 + i1 R
+  function automatic void thevenin(params p, output real r, output real voc);
+    r = (p.pump_i.x[1] - p.pump_i.x[0]) / (p.pump_i.y[0] - p.pump_i.y[1]);
+    voc = p.pump_i.x[0] + p.pump_i.y[0] * r;
+  endfunction
 
   task automatic check(string name, string figure, real got, real want);
     real err = (got - want) / want;
@@ -50,8 +53,7 @@ module tb_checks;
           p.ring_start_periods / p.ring_f.at(p.vin_v) + p.c_sto_f * (p.d1_rise_v + p.d1_lag.at(0.0)) / p.pump_i.at(0.0));
 
     run_case("thevenin", p);
-    r = (p.pump_i.x[1] - p.pump_i.x[0]) / (p.pump_i.y[0] - p.pump_i.y[1]);
-    voc = p.pump_i.x[0] + p.pump_i.y[0] * r;
+    thevenin(p, r, voc);
     check("thevenin", "t_pass_s", t_pass_s, r * p.c_sto_f * $ln(voc / (voc - p.d1_rise_v)));
 
     run_case("passon_cb0", p);
@@ -62,8 +64,7 @@ module tb_checks;
           * $exp(-t_pass_s / (p.r_b_ohm * p.c_b_f))) / (p.c_sto_f + p.c_b_f));
 
     run_case("thevenin_rb", p);
-    r = (p.pump_i.x[1] - p.pump_i.x[0]) / (p.pump_i.y[0] - p.pump_i.y[1]);
-    voc = p.pump_i.x[0] + p.pump_i.y[0] * r;
+    thevenin(p, r, voc);
     rp = r * p.r_b_ohm / (r + p.r_b_ohm);
     vocp = voc * p.r_b_ohm / (r + p.r_b_ohm);
     check("thevenin_rb", "t_load_s - t_pass_s", t_load_s - t_pass_s,

@@ -10,10 +10,7 @@
 // hand-over, closed once).
 module tb_narkick;
   import narkick_pkg::*;
-  real vin, vsto0, vsto, vctl, vload, time_s, t_pass_s, v_pass_v, v_passed_v, t_load_s, vsto_max_v;
-  bit  run, kicked, det1, det2, pass, load, halt, ck, done, timed_out, pass_reopened;
-  int  steps, n_pass;
-  narkick dut (.*);
+  `include "narkick_dut.svh"
 
   string path, case_name, set;
   real v_arm, t_arm, t_prev, v_prev;

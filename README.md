@@ -151,7 +151,7 @@ list (signoff/pending), which CI prints; FAIL and ERROR fail CI.
 | layout/ | core.tcl, the core's drawing (Magic, the kit's device cells); png.py, which makes doc/core_layout.png |
 | bench/*.sp | the sign-off benches (plain ngspice decks); bench/block/ the block benches; bench/crossings.toml the crossing runs |
 | signoff/ | narkick.toml (the whole IP, kind models), core.toml (the drawn core, kind analog), narkick.limits.toml (the locked limits), pending (what is not met or not built) |
-| model/ | the real-number model of the IP (narkick.sv, its parameter reader narkick_params.sv, tb_narkick.sv for one case, tb_checks.sv for the closed-form checks, params_tt_example.txt an illustration) |
+| model/ | the real-number model of the IP (narkick.sv, its parameter reader narkick_params.sv, narkick_dut.svh the benches' shared instance, tb_narkick.sv for one case, tb_checks.sv for the closed-form checks, params_tt_example.txt an illustration) |
 | narkick/ | Python product code: measure.py (crossings, means over whole periods, the two-point Thevenin fit, the waveform reader) |
 | tests/ | test_measure.py (pytest), cases/ (inputs the project writes, with their generator), faults/ (the planted faults: patches applied to a copy by signoff's faults check) |
 | doc/ | design_review.rst (each review finding, its fix and the run that covers it), crossings.md (the crossing runs), core_layout.png |
