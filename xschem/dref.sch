@@ -55,7 +55,7 @@ C {devices/lab_pin.sym} 20 230 0 0 {name=l15 lab=S}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l16 lab=N6}
 C {devices/lab_pin.sym} 20 290 0 0 {name=l17 lab=VSS}
 C {devices/lab_pin.sym} 20 260 0 0 {name=l18 lab=VSS}
-T {tail, DC part: one nfet_01v8_lvt W=0.42 L=1 with its gate on tap N6, which sits at 0.3 V at either strap's trip: near Vth its current spreads about 40x over corners and 0-70 C (zero-Vgs units: 600x), so the pair runs 100x above the LVT off-current floor at 0 C and D1 no longer fires in holds below its slow-ramp trip (core entry 30); a 0.42 um2 gate so that N6 keeps its share on ramps; drain below D1 1.5-6.2 nA at 70 C (bench drain, schematic)} 40 250 0 0 0.15 0.15 {}
+T {tail, DC part: one nfet_01v8_lvt W=0.42 L=1 with its gate on tap N6, which sits at 0.3 V at either strap's trip: near Vth its current spreads about 40x over corners and 0-70 C (zero-Vgs units: 600x), so the pair runs 100x above the LVT off-current floor at 0 C and D1 no longer fires in holds below its slow-ramp trip (core entry 30); a 0.42 um2 gate so that N6 keeps its share on ramps; drain below D1 1.36-6.42 nA at 70 C, every corner (sign-off run S4)} 40 250 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 260 0 0 {name=MP2 W=1 L=1 nf=1 mult=5
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
