@@ -101,7 +101,7 @@ S2 is the run of the previous core design.
      - D1 fires late on the bench's own ramp (tt 0.3 V: 250 mV late)
      - high
      - third core design: compensated divider (200 fF MIM across each element), W 1 L 1 comparison, ramp-proportional bias; project rows pass_late
-     - S4: pass_late 173.9 mV at typical and 133-479 mV at the corners (pending; S2: 71.2 mV at typical, met): the fix of R9 costs lag (Design failures, core entries 30, 31)
+     - S4: pass_late 173.9 mV at typical and 133-479 mV at the corners (pending; S2: 71.2 mV at typical, met): the fix of R9 costs lag (Design failures, core entries 30, 31); the typical cold start's saved waveform shows DET1 208 mV and DET2 some 165 mV above their slow-ramp trips, both rising only where VSTO stalls at the pump's ceiling (listed: core_dynamics)
    * - R1-b
      - The third design's DC trip lies 80-130 mV below its slow-ramp trip (found in this work)
      - high

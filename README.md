@@ -73,7 +73,13 @@ closes 6.1-117.5 us after the pass switch (lead_us); the pump's input node PIN f
 rises only once det's ramp has stopped at D1 + 0.4 V, or not within the run at 0 C; the hysteresis at 70 C is
 130-218 mV (1.2 V strap), and D2's falling trip lies 69-78 mV above D1's; at 0 C the down ramp finds no falling trip.
 Over holds longer than the benches' (40 ms, a probe deck on the core's schematic) D1 trips 20-150 mV under its
-slow-ramp trip at tt 27 C and at 0 C (listed: core_dc_trip). Each run ended inside half of its bench's minutes (the
+slow-ramp trip at tt 27 C and at 0 C (listed: core_dc_trip).
+Read from a saved waveform of the typical cold start (the typical cold start's deck from the CI run on a clean clone of 134a30a, rerun with every node saved): VSTO passes D1's slow-ramp trip
+(1.1225 V) at 479.6 us, but DET1 rises only at 689.4 us, at 1.331 V, when VSTO's slope near the pump's ceiling has
+fallen to 0.34 mV/us; VSTO peaks at 1.353 V at 800 us, and DET2 rises at 807.0 us at 1.345 V, some 165 mV above
+D2's slow-ramp trip, as VSTO stops rising. Both switches act only where VSTO's rise stalls: the met cold-start row
+rests on the pump's ceiling at 0.3 V lying above the late trips (listed: core_dynamics). No node passes 1.63 V
+(psc's flying nodes; VPSC 1.598 V), and the lowest is -0.26 V (sw's level-shifter nodes, a short dip). Each run ended inside half of its bench's minutes (the
 longest: hand-over and drain 289 s of 900 and 1200 s), and S4 took 27.6 minutes on 8 cores.
 
 ### Layout (run S4)

@@ -514,6 +514,9 @@ of the devices alone (build/, not committed).
   20 x 20 um: lag 224-264 mV at tt, D2 - D1 25.6 mV at sf 0 C and the ss 0 C hold fired with 14 x 14. (c) The tail's
   ramp part removed (S no longer pinned): no change in the lag. (d) The second stage's ramp pull-down MYR removed: no
   change in the lag, holds fired at ss and sf 0 C. None kept.
+- Seen in the typical cold start (the CI run's tt deck on commit 134a30a, rerun with every node saved): VSTO passes
+  D1's slow-ramp trip at 479.6 us, DET1 rises at 689.4 us (VSTO 1.331 V, slope 0.34 mV/us), DET2 at 807.0 us (VSTO
+  1.345 V, past its 1.353 V peak): each detector switches only where VSTO's rise stalls.
 - Open: the taps need a load that does not depend on S (sense and reference gates on a buffered copy of the taps,
   or a pair whose source follows the taps), with the trips re-centred.
 
