@@ -4,18 +4,22 @@
 // R_L || C_L) are in the model, since a real-valued port carries no current.
 //
 // The storage node, V = VSTO:
-//   C dV/dt = I(V),   C = C_STO + [pass] C_B + [load] C_L
+//   C dV/dt = I(V),   C = C_STO + [ck] C_pump + [pass] C_B + [load] C_L
 //   I(V)   = [ck] I_pump(V) - I_drain(V) - [pass] V / R_B - [load] V / R_L
 // Blocks, each from a run of narkick/extract.py at the corner:
 //   ring   f_ck = f(VIN); the pump gets its clock ring_start_periods / f_ck after VIN (or HALT released);
 //          no clock, no pump current; HALT stops it               (extract: ring f_ck at VIN)
 //   pump   I_pump(V): current into VSTO held at two or more levels, piecewise linear; with two points the
-//          Thevenin source (Voc - V) / R_out                       (extract: pump held at VSTO = v1, v2)
+//          Thevenin source (Voc - V) / R_out                       (extract: pump held at VSTO = v1, v2, ...)
+//          C_pump: the charge that the pump's own nodes take as VSTO rises, as a capacitance on VSTO while the
+//          clock runs (HALT freezes those nodes)                    (extract: pump charging C_STO from a hold)
 //   core   DET1 rises at V >= D1_rise + lag1(dV/dt), falls at V <= D1_fall; DET2 likewise
 //                                                                  (extract: core trips and lags)
 //   drain  I_drain(V), the detectors and switches from VSTO        (extract: drain against VSTO)
 //   sw     pass = DET1; load = DET2 AND pass (the load closes only after the pass switch); HALT = load.
-//          A switch that closes shares charge: V <- (C V + C_x V_x) / (C + C_x), charge conserved exactly;
+//          A switch that closes shares charge: V <- (C V + C_x V_x - Q_x) / (C + C_x), charge conserved exactly;
+//          Q_x is what the switching itself takes from VSTO (DET's edge, the driver, the switch's own
+//          capacitance)                                            (extract: switch events on a charged C_STO)
 //          an open C_x decays through its own R_x: V_x <- V_x exp(-dt / (R_x C_x)).
 // States: PUMPING (DET1 low) -> PASSED (pass closed) -> READY (load closed, ring halted); below D2_fall the
 // load opens and the ring restarts, below D1_fall the pass switch opens.
@@ -58,7 +62,7 @@ module narkick (
   real t, v, vb, vl, t_ck;               // t_ck: when the ring next clocks the pump
 
   function automatic real c_node();
-    return p.c_sto_f + (pass ? p.c_b_f : 0.0) + (load ? p.c_l_f : 0.0);
+    return p.c_sto_f + (ck ? p.c_pump_f : 0.0) + (pass ? p.c_b_f : 0.0) + (load ? p.c_l_f : 0.0);
   endfunction
   function automatic real i_node(real u);
     return (ck ? p.pump_i.at(u) : 0.0) - p.drain_i.at(u) - (pass ? u / p.r_b_ohm : 0.0) - (load ? u / p.r_l_ohm : 0.0);
@@ -95,13 +99,13 @@ module narkick (
       if (det1 && !pass) begin                       // pass closes: C_STO shares with C_B
         n_pass++;
         if (n_pass == 1) begin t_pass_s = t; v_pass_v = v; end
-        v = (c_node() * v + p.c_b_f * vb) / (c_node() + p.c_b_f);
+        v = (c_node() * v + p.c_b_f * vb - p.q_pass_c) / (c_node() + p.c_b_f);
         pass = 1;
         if (n_pass == 1) v_passed_v = v;
       end
       if (!det1 && pass) begin pass = 0; vb = v; if (t_load_s >= 0.0) pass_reopened = 1; end
       if (det2 && pass && !load) begin               // load closes: the node shares with C_L
-        v = (c_node() * v + p.c_l_f * vl) / (c_node() + p.c_l_f);
+        v = (c_node() * v + p.c_l_f * vl - p.q_load_c) / (c_node() + p.c_l_f);
         load = 1;
         if (t_load_s < 0.0) t_load_s = t;
       end

@@ -8,6 +8,8 @@
 // Scalars                                   sane range
 //   vin_v               VIN, the case's TEG input after its 10 ohm            0.05 .. 1.5 V
 //   c_sto_f             storage capacitor C_STO                               0.1 pF .. 1 mF
+//   c_pump_f            the pump's own charge on VSTO as a capacitance, while the clock runs   0 .. 1 nF
+//   q_pass_c, q_load_c  the charge that the pass-on and the load-on take from VSTO beyond C_B, C_L   0 .. 1 nC
 //   c_b_f, r_b_ohm      boost controller C_B (0 .. 1 uF) and R_B (1 kOhm .. 10 TOhm) on VCTL
 //   v_b0_v              C_B's voltage at the start                            0 .. 2 V
 //   c_l_f, r_l_ohm      load C_L and R_L on VLOAD (ranges as C_B, R_B)
@@ -23,7 +25,8 @@
 //   pump_<k>_vsto_v, pump_<k>_i_a          pump current into VSTO held at VSTO (-1 .. 1 mA); its end segments
 //                                          extend past its ends (two points: the Thevenin line)
 //   drain_<k>_vsto_v, drain_<k>_i_a        drain from VSTO (0 .. 1 mA); held at its end values
-//   d1_lag_<k>_slope_vps, d1_lag_<k>_v     D1's rising lag against VSTO's slope (0 .. 1e9 V/s; 0 .. 1 V); held
+//   d1_lag_<k>_slope_vps, d1_lag_<k>_v     D1's rising lag against VSTO's slope (0 .. 1e9 V/s; -0.5 .. 1 V: under 0
+//                                          where a slow ramp trips under d1_rise_v); held at its end values
 //   d2_lag_<k>_slope_vps, d2_lag_<k>_v     the same for D2
 `timescale 1s / 1fs
 package narkick_pkg;
@@ -57,7 +60,7 @@ package narkick_pkg;
     local int  line_of[string];
     local bit  taken[string];
 
-    real  vin_v, c_sto_f, c_b_f, r_b_ohm, v_b0_v, c_l_f, r_l_ohm, v_l0_v, ring_start_periods;
+    real  vin_v, c_sto_f, c_pump_f, q_pass_c, q_load_c, c_b_f, r_b_ohm, v_b0_v, c_l_f, r_l_ohm, v_l0_v, ring_start_periods;
     real  d1_rise_v, d1_fall_v, d2_rise_v, d2_fall_v;
     real  ho_start_below_d1_v, ho_arm_below_d1_v, t_hold_s, t_max_s;
     pwl   ring_f, pump_i, drain_i, d1_lag, d2_lag;
@@ -105,6 +108,9 @@ package narkick_pkg;
     function void take();
       vin_v              = get("vin_v", 0.05, 1.5);
       c_sto_f            = get("c_sto_f", 1e-13, 1e-3);
+      c_pump_f           = get("c_pump_f", 0.0, 1e-9);
+      q_pass_c           = get("q_pass_c", 0.0, 1e-9);
+      q_load_c           = get("q_load_c", 0.0, 1e-9);
       c_b_f              = get("c_b_f", 0.0, 1e-6);
       r_b_ohm            = get("r_b_ohm", 1e3, 1e13);
       v_b0_v             = get("v_b0_v", 0.0, 2.0);
@@ -123,8 +129,8 @@ package narkick_pkg;
       ring_f  = get_table("ring", "vin_v", "f_hz", 0.0, 1.5, 0.0, 1e9, 0);
       pump_i  = get_table("pump", "vsto_v", "i_a", 0.0, 3.0, -1e-3, 1e-3, 1);
       drain_i = get_table("drain", "vsto_v", "i_a", 0.0, 3.0, 0.0, 1e-3, 0);
-      d1_lag  = get_table("d1_lag", "slope_vps", "v", 0.0, 1e9, 0.0, 1.0, 0);
-      d2_lag  = get_table("d2_lag", "slope_vps", "v", 0.0, 1e9, 0.0, 1.0, 0);
+      d1_lag  = get_table("d1_lag", "slope_vps", "v", 0.0, 1e9, -0.5, 1.0, 0);
+      d2_lag  = get_table("d2_lag", "slope_vps", "v", 0.0, 1e9, -0.5, 1.0, 0);
       if (d1_fall_v >= d1_rise_v) $fatal(1, "%s: d1_fall_v must lie below d1_rise_v", path);
       if (d2_fall_v >= d2_rise_v) $fatal(1, "%s: d2_fall_v must lie below d2_rise_v", path);
       if (ho_arm_below_d1_v >= ho_start_below_d1_v)

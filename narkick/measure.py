@@ -1,4 +1,4 @@
-"""Measurements on ngspice block runs: the waveform reader, crossings, means over whole clock periods, a Thevenin
+"""Measurements on ngspice block runs: the waveform reader, crossings, integrals, means over whole clock periods, a Thevenin
 source from two held voltages, and the worst of a list. Figures are SI (s, V, A, ohm). Every function raises
 MeasureError, naming what it was given, when it cannot measure: it never returns partial data or a guess."""
 
@@ -221,6 +221,16 @@ def _integral(t, y, a, b):
     xs = [a] + t[ka:kb] + [b]
     ys = [_at(t, y, a)] + y[ka:kb] + [_at(t, y, b)]
     return sum((xs[k + 1] - xs[k]) * (ys[k + 1] + ys[k]) / 2 for k in range(len(xs) - 1))
+
+
+def integral(t, y, a, b):
+    """The integral of y over time from a to b (trapezoidal, the ends interpolated): a charge from a current.
+    Raises MeasureError unless t[0] <= a < b <= t[-1]."""
+    t, y = _wave(t, y, "integral")
+    if not t[0] <= a < b <= t[-1]:
+        raise MeasureError(f"integral: the window {a!r} s to {b!r} s is empty or leaves the data "
+                           f"({t[0]!r} s to {t[-1]!r} s)")
+    return _integral(t, y, a, b)
 
 
 def _edges(t, clock, level, t0, t1, arm, what):

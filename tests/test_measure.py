@@ -7,8 +7,8 @@ import pathlib
 
 import pytest
 
-from narkick.measure import (MeasureError, cross, crossings, mean_periods, period, read_wrdata, thevenin, value_at,
-                             worst)
+from narkick.measure import (MeasureError, cross, crossings, integral, mean_periods, period, read_wrdata, thevenin,
+                             value_at, worst)
 
 CASES = pathlib.Path(__file__).parent / "cases"
 NAMES = ["v(ramp)", "v(sine)", "v(ref)", "v(glitch)"]
@@ -162,6 +162,19 @@ def test_value_at(sig):
     assert value_at(t, sig["v(glitch)"], 2.25e-6) == pytest.approx(0.5, abs=1e-12)
     raises(lambda: value_at(t, sig["v(ramp)"], 10.1e-6), "outside the data")
     raises(lambda: value_at(t, sig["v(ramp)"], -1e-9), "outside the data")
+
+
+def test_integral(sig):
+    """The integral of v(ramp) = 0.1 V/us t from 1 to 3 us is 0.05 V/us (9 - 1) us^2 = 0.4 V us, with both ends
+    between samples; of v(glitch) from 0.5 to 2.5 us, 0.3 + 0.25 = 0.55 V us (0 V to 1 us, a rise to 0.6 V at 2 us, a fall to
+    0.4 V at 2.5 us). A reversed or empty window, or one that leaves the data, raises."""
+    t = sig["time"]
+    assert integral(t, sig["v(ramp)"], 1.01e-6, 3.01e-6) == pytest.approx(0.05e6 * (3.01e-6 ** 2 - 1.01e-6 ** 2),
+                                                                          rel=1e-9)
+    assert integral(t, sig["v(ramp)"], 1e-6, 3e-6) == pytest.approx(0.4e-6, rel=1e-9)
+    assert integral(t, sig["v(glitch)"], 0.5e-6, 2.5e-6) == pytest.approx(0.55e-6, rel=1e-9)
+    raises(lambda: integral(t, sig["v(ramp)"], 3e-6, 1e-6), "empty or leaves the data")
+    raises(lambda: integral(t, sig["v(ramp)"], 9e-6, 10.5e-6), "empty or leaves the data")
 
 
 # ---- means and periods over whole clock periods ----

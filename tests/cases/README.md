@@ -28,7 +28,9 @@ Parameter files of the real-number model whose answer is known in closed form, f
 (`make model-check`), written by hand; the first line of each gives its case and answer.
 
 - model_const_current.txt: 100 nA flat into 50 pF to D1 = 1.0 V after 100 ring periods at 1 MHz: t_pass = 600 us (t = N / f + C dV / I).
+- model_pump_cap.txt: as model_const_current.txt with the pump's C_pump = 25 pF while the clock runs: t_pass = 100 us + 75 pF x 1 V / 100 nA = 850 us.
 - model_thevenin.txt: pump Voc 2.0 V behind 10 MOhm into 50 pF to D1 = 1.2 V: t_pass = R C ln(Voc / (Voc - D1)) = 458.1 us.
 - model_passon_cb0.txt: 50 pF at D1 = 1.0 V shares with C_B = 10 pF at 0 V: V1 = C_STO V0 / (C_STO + C_B) = 0.8333 V.
+- model_passon_q.txt: as model_passon_cb0.txt, the switching taking 5 pC: V1 = (50 pC - 5 pC) / 60 pF = 0.75 V.
 - model_passon_cbv.txt: 50 pF at D1 = 1.0 V shares with C_B = 50 pF, decayed from 0.5 V through R_B for 250 us: V1 = 0.6516 V.
 - model_thevenin_rb.txt: after the pass-on (V1 = 1.0 V), Thevenin 1.6 V behind 8 MOhm (pump || R_B) into 60 pF to D2 + lag = 1.45 V: t_load - t_pass = 480 us ln 4 = 665.4 us.
