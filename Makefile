@@ -6,6 +6,7 @@
 #   make model      the real-number model (model/, Verilator) -> build/model/; make model-check: its closed-form checks
 #   make pytest     narkick/'s tests (tests/, pytest from build/venv: .ci/run installs it, or `make venv`)
 #   make block B=ring CORNER=tt TEMP=27 VDD=0.3 [WITH="ring"]   one block bench (bench/block/B.sp) in its own run folder
+#   make plots      datasheet plots (outside CI): bench/plots.toml's benches, one at a time (-j 2), then doc/plots.py -> doc/*.png
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 CELLS := ring pump psc core sw
@@ -15,7 +16,7 @@ CORNER ?= tt
 TEMP ?= 27
 VDD ?= 0.3
 
-.PHONY: all netlist block test clean layout crossings model model-check model-example pytest venv
+.PHONY: all netlist block test clean layout crossings model model-check model-example pytest venv plots
 
 # CI: every netlist and the core's layout, the whole sign-off run of each configuration (the drawn core alone,
 # then the whole IP), the pending list and the run's time (DR13). The verdict is signoff's last line; `signoff
@@ -105,3 +106,13 @@ doc/core_layout.png: build/layout/core.gds layout/png.py
 crossings: netlist layout
 	@rc=0; for b in det strapmid startup pump drain; do \
 	  echo "== signoff sim bench/crossings.toml $$b"; signoff sim bench/crossings.toml $$b -j 2 || rc=1; done; exit $$rc
+
+plots: netlist layout
+	@venv=build/venv-doc; \
+	{ test -x $$venv/bin/python || python3 -m venv $$venv; } && $$venv/bin/pip install -q -r requirements-doc.txt || exit 1; \
+	rc=0; for b in coldstart_wave trips pump_iv startup; do \
+	  args=$$($$venv/bin/python doc/plots.py --args $$b) || exit 1; t0=$$(date +%s); \
+	  echo "== signoff sim bench/plots.toml $$b $$args -j 2"; \
+	  signoff sim bench/plots.toml $$b $$args -j 2 || rc=1; \
+	  echo "time: $$(( $$(date +%s) - t0 )) s for $$b"; done; \
+	$$venv/bin/python doc/plots.py || rc=1; exit $$rc

@@ -168,22 +168,23 @@ def core_ramp(runner, root, name, v0, slope, vtop, down, thold, vbot=None):
     if printed(text, "ended_on_event", name) < 0.5:
         raise RunError(f"{name}: the detectors did not both switch on the ramp (log {d}/run.log)")
     w = read_wrdata(os.path.join(d, "ramp.txt"), ["v(vsto)", "v(det1)", "v(det2)"], singlescale=True)
+    return ramp_trips(w, t1, t3 if down else None, name)
+
+
+def ramp_trips(w, t_ramp, t_down=None, what="ramp"):
+    """{d1, d2}: VSTO at DET1's and DET2's first rising crossings of V(VSTO) / 2 after t_ramp; with t_down, also
+    {d1f, d2f} at their first falling crossings after t_down. w holds time, v(vsto), v(det1), v(det2). Raises
+    MeasureError if a detector is not low at the start and at t_ramp, or does not cross."""
     t, v = w["time"], w["v(vsto)"]
     out = {}
     for k in (1, 2):
         y = [a - 0.5 * b for a, b in zip(w[f"v(det{k})"], v)]
-        if y[0] > 0 or _at_time(t, y, t1) > 0:
-            raise MeasureError(f"{name}: DET{k} is not low at the ramp's start (VSTO {v0:.4g} V)")
-        tr = cross(t, y, 0.0, "rise", after=t1)
-        out[f"d{k}"] = _at_time(t, v, tr)
-        if down:
-            tf = cross(t, y, 0.0, "fall", after=t3)
-            out[f"d{k}f"] = _at_time(t, v, tf)
+        if y[0] > 0 or value_at(t, y, t_ramp) > 0:
+            raise MeasureError(f"{what}: DET{k} is not low at the ramp's start (VSTO {v[0]:.4g} V)")
+        out[f"d{k}"] = value_at(t, v, cross(t, y, 0.0, "rise", after=t_ramp))
+        if t_down is not None:
+            out[f"d{k}f"] = value_at(t, v, cross(t, y, 0.0, "fall", after=t_down))
     return out
-
-
-def _at_time(t, y, tq):
-    return value_at(t, y, tq)
 
 
 # ---------------------------------------------------------------- held storage: pump and drain
@@ -227,16 +228,24 @@ def pump_charge(runner, root, d1, pumps):
     if printed(text, "ended_on_event", name) < 0.5:
         raise RunError(f"{name}: VSTO did not reach {vb + 0.02:.4g} V (log {d}/run.log)")
     w = read_wrdata(os.path.join(d, "charge.txt"), ["v(vsto)"], singlescale=True)
-    t = cross(w["time"], w["v(vsto)"], vb, "rise") - cross(w["time"], w["v(vsto)"], va, "rise")
     xs, ys = [p["v"] for p in pumps], [p["i"] for p in pumps]
+    c_pump, t, t_static = c_pump_from_charge(w["time"], w["v(vsto)"], va, vb, xs, ys, CHARGE_C, name)
+    return dict(c_pump=c_pump, t=t, t_static=t_static)
+
+
+def c_pump_from_charge(t, v, va, vb, xs, ys, c, what="charge"):
+    """(C_pump, t_ab, t_static): the node v, on c and fed by the pump, takes t_ab from its rising crossing of va to
+    that of vb; the held currents I(V) (points xs, ys, linear between) would take t_static = c * integral(dV / I)
+    (midpoint rule, 400 steps); C_pump = t_ab / integral(dV / I) - c. Raises MeasureError where I <= 0 in va..vb."""
+    t_ab = cross(t, v, vb, "rise") - cross(t, v, va, "rise")
     n = 400
     inv = 0.0
     for k in range(n):
         i = _interp(xs, ys, va + (k + 0.5) * (vb - va) / n)
         if i <= 0:
-            raise MeasureError(f"{name}: the held pump current is {i:.3g} A inside {va:.4g}..{vb:.4g} V")
+            raise MeasureError(f"{what}: the held pump current is {i:.3g} A inside {va:.4g}..{vb:.4g} V")
         inv += (vb - va) / n / i
-    return dict(c_pump=t / inv - CHARGE_C, t=t, t_static=CHARGE_C * inv)
+    return t_ab / inv - c, t_ab, c * inv
 
 
 def switch_events(runner, root, d1):
@@ -252,14 +261,21 @@ def switch_events(runner, root, d1):
         raise RunError(f"{name}: the load switch did not close (log {d}/run.log)")
     w = read_wrdata(os.path.join(d, "events.txt"), ["v(vsto)", "v(det1)", "v(det2)", "v(iam)", "v(iac)", "v(ial)"],
                     singlescale=True)
+    return event_charges(w, EVENT_SPAN, EVENT_BASE)
+
+
+def event_charges(w, span, base, what="events"):
+    """(q1, q2) in C: for DET1's and DET2's first rising crossings of V(VSTO) / 2, the integral over +/- span of
+    the net current into the blocks, v(iam) - v(iac) - v(ial), less that current's mean over the base before the
+    window times the window (the steady drain). Raises MeasureError if an edge or a window is missing."""
     t, v = w["time"], w["v(vsto)"]
     net = [a - b - c for a, b, c in zip(w["v(iam)"], w["v(iac)"], w["v(ial)"])]
     q = []
     for k in (1, 2):
         edge = cross(t, [a - 0.5 * b for a, b in zip(w[f"v(det{k})"], v)], 0.0, "rise")
-        a, b = edge - EVENT_SPAN, edge + EVENT_SPAN
-        base = integral(t, net, a - EVENT_BASE, a) / EVENT_BASE
-        q.append(integral(t, net, a, b) - base * (b - a))
+        a, b = edge - span, edge + span
+        steady = integral(t, net, a - base, a) / base
+        q.append(integral(t, net, a, b) - steady * (b - a))
     return q[0], q[1]
 
 

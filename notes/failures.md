@@ -67,6 +67,14 @@ named, on the commit that met the failure, and from the sign-off runs named in t
   ss 0 C, 0.6 V printed i_na = -1 with its three holds at -3.0, -3.5 and -2.8 nA (psc then pushes charge into VSTO
   from the VIN side). Cause: the largest hold started from -1. Fix: it starts from -1e30; every sign-off figure of S4
   was positive, so none moved.
+- **A B source's expression took `{a + b}` without parentheses.** Symptom: the plot bench bench/plot/pump_iv.sp held
+  VSTO at 1.5 V at every level and printed 34 nA at all 13 (tt 27 C). Cause: ngspice puts the value of `{s0 + 1 *
+  np}` into a B source's expression as text, so `v(cnt) - {s0 + 1 * np}` read as `v(cnt) - s0 + np`. Fix: the
+  parameters by name in parentheses, `(s0 + 1 * np)`. The benches' `time > {t1 + thold}` are safe: `>` binds looser
+  than `+`.
+- **`signoff sim` on a configuration without rows leaves spec/values.csv empty, and each call empties its folder.**
+  Symptom: no figures for the plot runs in values.csv, and the corners of one bench run in two calls kept only the
+  second's. Fix: doc/plots.py reads each run's run.log; `make plots` runs all of a bench's corners in one call.
 
 ## Ring and pump
 
@@ -566,3 +574,45 @@ Figures from `signoff run signoff/core.toml` and from decks on its extracted net
   (1.45 to 1.378 V); m2 plates on VSTO under the bottom plates of CD0-CD4 (N1-N5), which offset the nodes' load to
   VSS by a load to VSTO (1.378 to 1.211 V). Open: Z1's 16 fF still costs about 75 mV at ss, and S carries 40 fF from
   the p-well on the deep n-well.
+
+## Model (model/narkick.sv, narkick/extract.py, bench `model`)
+
+Figures come from `python3 -m narkick.extract` on signoff's tt header and netlist (the core extracted), then from
+`signoff sim signoff/narkick.toml model --corner tt`; the transistor hand-over is bench/handover.sp at the 1.2 V
+strap, 345.2 us in every attempt (its D1 1.1226 V).
+
+### M1. A static pump from held currents runs the 50 pF hand-over 48 % fast (attempt 1)
+- Symptom: err_pct 48.1: the model's hand-over took 179.2 us; its pass switch closed 140.6 us after arming, the
+  transistors' 231.9 us, though the model's trip and lag put DET1 at a higher VSTO (1.309 V; the transistors' DET1
+  rose near 1.311 V).
+- Cause: the pump's current held at each VSTO (pump_hold: 144 nA at 1.0 V, as bench/pump.sp's 143 nA) is its
+  steady state. While VSTO rises, the pump's own flying nodes must rise with it and take part of that current: ring
+  and pump alone charging 50 pF from a hold at D1 - 0.3 V took 1.48-1.83 times the time that the held currents give
+  (0.1 V windows from 0.85 to 1.35 V), the same as the whole IP's hand-over (1.46-1.89 times). The other blocks play
+  no part in it.
+- Fix: the pump has a capacitance of its own on VSTO while the clock runs, C_pump, from a charge-up run
+  (pump_charge: 50 pF from D1 - 0.2 V to D1 + 0.1 V, 197.8 us against 113.7 us from the held currents; C_pump
+  36.9 pF).
+
+### M2. The switch events take more charge than C_B and C_L (attempt 2)
+- Symptom: with C_pump, err_pct 26.6: the pass switch closed at 215.0 us (transistors 231.9 us), but the load
+  closed 38.4 us after it in the model and 113.3 us in the transistors.
+- Cause: at DET1 the transistors' VSTO fell 53 mV (1.311 V to 1.258 V): about 16 mV as DET1's output stage
+  switched, before the pass switch closed, and 32 mV as it closed, where 1 pF of C_B on 50 pF gives 26 mV. The
+  model shared 1 pF with 87 pF (C_STO and C_pump), a 15 mV step, so VSTO started 35 mV higher after the pass-on and
+  reached D2 plus its lag early. Raising C_B to 3 pF in the model (a check, not a fix) moved the hand-over to
+  299.6 us.
+- Fix: a block run of ring, psc, core and switches on 50 pF charged by 100 nA (switch_events) gives the charge that
+  the blocks take from VSTO within 5 us of each DET edge, less their steady drain and the charge into C_B, C_L,
+  R_B, R_L: q_pass 1.95 pC, q_load 2.68 pC. Each switch event takes it from the node as it shares (model/narkick.sv).
+  err_pct 16.04 (model 289.8 us), met (attempt 3, the one kept).
+
+### M3. The lag the model takes from constant ramps misses the transistors' D2 (open, within the row)
+- Symptom: the model's load closes 74.8 us after its pass switch, the transistors' 113.3 us; D2 rose with VSTO at
+  about 1.325 V in the transistors, while the model's slope table (96 mV at 0.3 mV/us, 193 mV at 1 mV/us over the
+  reference trip) put it lower.
+- Cause: the core's lag has memory: its taps follow VSTO through nodes charged by currents exponential in the
+  overdrive (the lag grows about 90 mV a decade of slope above 0.3 mV/us, core entry 31), so after a faster ramp a
+  slowing VSTO is still seen late. The model reads the lag at the present slope only.
+- Open: a detector state that follows VSTO through that exponential law would carry the memory; err_pct is within
+  its 20 % without it.
