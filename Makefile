@@ -44,7 +44,7 @@ pytest:
 # ---- the real-number model (model/): Verilator 5, `real` signals; figures as `name = number` lines
 #   build/model/Vtb_narkick  one case: +params=FILE +case=coldstart|handover [+set=name:value,...]
 #   build/model/Vtb_checks   the closed-form checks (tests/cases/model_*.txt): PASS/FAIL a case, non-zero on a FAIL
-#   make model-example       model/params_tt_example.txt: the 50 pF hand-over and cold start, the 10 nF cold start
+#   make model-example       model/params_tt.txt: the 50 pF hand-over and cold start, the 10 nF cold start
 # Builds run one at a time, their C++ on one core (-j 1), with Verilator's own optimisation flags only.
 VERILATOR ?= verilator
 MODEL_SRC := model/narkick_params.sv model/narkick.sv
@@ -59,8 +59,8 @@ model-check: build/model/Vtb_checks
 # the 10 nF run keeps C_B and C_L at 2 % of C_STO, as on the 50 pF benches
 model-example: build/model/Vtb_narkick
 	@for a in "+case=handover" "+case=coldstart" "+case=coldstart +set=c_sto_f:10e-9,c_b_f:200e-12,c_l_f:200e-12"; do \
-	  echo "== build/model/Vtb_narkick +params=model/params_tt_example.txt $$a"; \
-	  build/model/Vtb_narkick +verilator+quiet +params=model/params_tt_example.txt $$a || exit 1; done
+	  echo "== build/model/Vtb_narkick +params=model/params_tt.txt $$a"; \
+	  build/model/Vtb_narkick +verilator+quiet +params=model/params_tt.txt $$a || exit 1; done
 
 all: netlist
 	signoff sim signoff/narkick.toml coldstart --corner tt

@@ -2,10 +2,12 @@ narkick: design review table
 ============================
 
 Each finding of the design review of the plan (narkick: design review of the plan, findings DR1-DR16), each
-repair of the review of the first landing (R1-R7, and R1-b, R8 and R9 found in this work) and each crossing case (X1-X6, narkick: crossing runs), with the
+repair of the review of the first landing (R1-R7, and R1-b, R8 and R9 found in this work), each finding of the model's work (M1-M3),
+each planted fault that moves a figure of the model (F1), each finding of the plot runs (P1) and each crossing case (X1-X6,
+narkick: crossing runs), with the
 failing case, its severity, the fix or the reason for none, and the bench, row or run that covers it with its latest
 result. Severity: **high** breaks a locked row or overstresses a device; **medium** makes a figure untrustworthy or
-hides a failure; **low** costs time or clarity. Results are from the sign-off run S4 (the README names it) unless another run is named;
+hides a failure; **low** costs time or clarity. Results are from the sign-off run S5 (the README names it; it repeated every figure that the runs of S4, on the same circuits, printed) unless another run is named;
 S2 is the run of the previous core design.
 
 .. list-table::
@@ -21,42 +23,42 @@ S2 is the run of the previous core design.
      - Switch-closed tests true at t = 0: in the cold start VCTL = VLOAD = VSTO = 0, so V(VCTL) >= 0.9 V(VSTO) holds at once
      - high
      - a switch is closed at the armed rising crossing of its output through 0.9 V(VSTO), armed once VSTO > VIN + 0.3 V (hand-over: D1 - 0.1 V) with both ratios at most 0.1
-     - bench/coldstart.sp, bench/handover.sp print vctl_open_max and vload_open_max and withhold t_ready_us / t_load_us above 0.1. S4: at most 0.023 (pass) and 0.00067 (load) in all 21 cold starts; all 40 hand-overs armed (R8)
+     - bench/coldstart.sp, bench/handover.sp print vctl_open_max and vload_open_max and withhold t_ready_us / t_load_us above 0.1. S5: at most 0.023 (pass) and 0.00067 (load) in all 21 cold starts; all 40 hand-overs armed (R8)
    * - DR2
      - Load closing collapses VSTO below D1's falling trip (C_L = 10 pF on 51 pF)
      - high
      - bench C_L = 1 pF, R_L = 1 MOhm (2 % of C_STO, as C_B); hysteresis >= 50 mV; D2's falling trip above D1's; t_ready/t_load only if the pass switch is still closed 1 us after the load closed
-     - det prints falling trips and d21f_*; S4: hysteresis 130-218 mV (1.2 V strap, 70 C), D2's falling trip 69-78 mV above D1's at 70 C; at 0 C the down ramp finds no falling trip above 0.6 V (listed: core_dynamics)
+     - det prints falling trips and d21f_*; S5: hysteresis 130-218 mV (1.2 V strap, 70 C), D2's falling trip 69-78 mV above D1's at 70 C; at 0 C the down ramp finds no falling trip above 0.6 V (listed: core_dynamics)
    * - DR3
      - D1/D2 race: the load can close before the pass switch
      - high
      - sw gates the load's level shifter with NOT(pass gate) and DET2
-     - coldstart prints lead_us; S4: 6.1-117.5 us, positive in all 21 cold starts
+     - coldstart prints lead_us; S5: 6.1-117.5 us, positive in all 21 cold starts
    * - DR4
      - Detector lag on the 50 pF benches: VSTO overshoots D2
      - high
      - compensated divider and a ramp-proportional bias in the third core design, a capacitor on the mirror node (R9); lag figure and the project rows pass_late and vsto_peak
-     - det prints d1_lag_mv at 50 mV/us; S4: 390 mV at ff 70 C, more at the other corners (aim 10 mV: not met; Design failures, core entry 31); pass_late and the peak rows pending
+     - det prints d1_lag_mv at 50 mV/us; S5: 390 mV at ff 70 C, more at the other corners (aim 10 mV: not met; Design failures, core entry 31); pass_late and the peak rows pending
    * - DR5
      - VPSC = VSTO + VIN overstresses 1.8 V devices
      - high
      - psc's diode clamp and series resistor; rows vsto_peak <= 1.45 V, vpsc_peak and vdev_peak <= 1.8 V in the cold start and the hand-over
-     - S4: typical 1.355 / 1.598 / 1.598 V, met; corners up to 1.844 / 2.268 / 2.268 V (pending)
+     - S5: typical 1.355 / 1.598 / 1.598 V, met; corners up to 1.844 / 2.268 / 2.268 V (pending)
    * - DR6
      - psc clocked by the ring drains VSTO at ff
      - medium
      - psc takes its charge from CK/CKB (VIN side); the drain bench runs ring, psc, core and sw at 70 C
-     - bench/drain.sp; S4: 1.36-6.42 nA at every corner, both straps (met)
+     - bench/drain.sp; S5: 1.36-6.42 nA at every corner, both straps (met)
    * - DR7
      - psc switches lose drive near D1
      - medium
      - psc's NMOS in deep n-well with the p-well on VSTO
-     - drain and coldstart print vpsc_min_mv; S4: 236-310 mV in the drain holds
+     - drain and coldstart print vpsc_min_mv; S5: 236-310 mV in the drain holds
    * - DR8
      - Holding VSTO inside a hysteresis band is bistable
      - medium
      - hold points approached from below; D1 from a ramp of a core copy in each deck; figures withheld unless DET1 and DET2 stay low and the ring runs
-     - S4: no figure withheld in the pump and drain benches; holds longer than the benches' (40 ms) fire the core below its slow-ramp trip at 0 C and tt 27 C (listed: core_dc_trip)
+     - S5: no figure withheld in the pump and drain benches; holds longer than the benches' (40 ms) fire the core below its slow-ramp trip at 0 C and tt 27 C (listed: core_dc_trip)
    * - DR9
      - Drain split left out the detectors' output stages
      - medium
@@ -65,28 +67,28 @@ S2 is the run of the previous core design.
    * - DR10
      - Model and hand-over bench time different things
      - medium
-     - the hand-over bench times from VSTO's rising crossing of D1 - 0.1 V, as the model will
-     - hand-over bench built; the model is the next stage (pending: model)
+     - the hand-over bench starts pumping at D1 - 0.3 V and times from VSTO's rising crossing of D1 - 0.1 V; the model bench runs that bench and the model from the same start (the bench's own D1); the model conserves charge at each switch event, takes the detectors' lag, and fits the pump without drains (M1, M2)
+     - bench `model` (narkick/extract.py), row model_agreement; S5: 16.0 % (model 289.8 us, transistors 345.2 us), met
    * - DR11
      - Input power grows with the ring's corner spread
      - medium
      - ring starved by a pull-down current that levels off above 0.4 V; pump fed through 550 kOhm
-     - startup prints f_ck_khz; S4: 203 kHz at typical; input power 0.814 uW (see the README)
+     - startup prints f_ck_khz; S5: 203 kHz at typical; input power 0.814 uW (see the README)
    * - DR12
      - D1 accuracy needs tracking device flavours
      - high
      - nfet_01v8 against nfet_01v8_lvt in W 1 L 1 units (flat 80-92 mV over corners); D2's offset from its own cascode and mirror sizes
-     - det at every corner, extracted; S4: D1 0.824-0.938 V (0.9 V strap), 1.123-1.221 V (1.2 V strap), met
+     - det at every corner, extracted; S5: D1 0.824-0.938 V (0.9 V strap), 1.123-1.221 V (1.2 V strap), met
    * - DR13
      - CI time: runs that never end
      - low
      - every transient ends on its event or on a count of periods; det without .dc sweeps (10 s a run)
-     - Makefile prints each configuration's time; S4: 27.6 minutes on 8 cores, every run inside half of its bench's minutes (the longest 289 s)
+     - Makefile prints each configuration's time; S5: 26.4 minutes on 8 cores for both configurations, every run inside half of its bench's minutes (the longest 287 s, a pump run; the model bench 68 s)
    * - DR14
      - Bench start conditions hide self-start
      - medium
      - startup and coldstart start from every node at 0 V (uic), no kick; det starts its ramps from 0 V too
-     - S4: start-up from 0 V at all 21 points, 10.7-186.6 us
+     - S5: start-up from 0 V at all 21 points, 10.7-186.6 us
    * - DR15
      - STRAP mis-tied or floating crowbars rsel
      - medium
@@ -96,42 +98,42 @@ S2 is the run of the previous core design.
      - Undefined switch gates at power-up
      - medium
      - sw is static CMOS on VSTO; gates at VSTO or VPSC while DET1 = DET2 = 0
-     - covered by DR1's open ratios and the project row pwrup_ratio; S4: pwrup_ratio 0.064-0.091, met
+     - covered by DR1's open ratios and the project row pwrup_ratio; S5: pwrup_ratio 0.064-0.091, met
    * - R1
      - D1 fires late on the bench's own ramp (tt 0.3 V: 250 mV late)
      - high
      - third core design: compensated divider (200 fF MIM across each element), W 1 L 1 comparison, ramp-proportional bias; project rows pass_late
-     - S4: pass_late 173.9 mV at typical and 133-479 mV at the corners (pending; S2: 71.2 mV at typical, met): the fix of R9 costs lag (Design failures, core entries 30, 31); the typical cold start's saved waveform shows DET1 208 mV and DET2 some 165 mV above their slow-ramp trips, both rising only where VSTO stalls at the pump's ceiling (listed: core_dynamics)
+     - S5: pass_late 173.9 mV at typical and 133-479 mV at the corners (pending; S2: 71.2 mV at typical, met): the fix of R9 costs lag (Design failures, core entries 30, 31); the typical cold start's saved waveform shows DET1 208 mV and DET2 some 165 mV above their slow-ramp trips, both rising only where VSTO stalls at the pump's ceiling (listed: core_dynamics)
    * - R1-b
      - The third design's DC trip lies 80-130 mV below its slow-ramp trip (found in this work)
      - high
      - the tail on tap N6 (one LVT, W 0.42 L 1: about 100x the LVT off-current at 0 C) and 50 fF on the mirror node (R9; Design failures, core entry 30); the 50 fF ramp capacitor of entry 29 was not kept
-     - S4: pump_out, drain and coldstart_corners met at every corner; holds of 40 ms still fire 20-150 mV under the slow-ramp trip at 0 C and tt 27 C (listed: core_dc_trip)
+     - S5: pump_out, drain and coldstart_corners met at every corner; holds of 40 ms still fire 20-150 mV under the slow-ramp trip at 0 C and tt 27 C (listed: core_dc_trip)
    * - R2
      - Overshoot at 0.6 V overstresses devices (VSTO 2.74 V, VPSC 3.17 V in S1)
      - high
      - pump fed through 550 kOhm (2.3-2.5 uA at 0.6 V), ring starved
-     - S4: VSTO at most 1.844 V, VPSC 2.268 V (pending: the detectors' lag); the pump's input node falls to -1.678 V at 0.6 V (listed: pump_pin)
+     - S5: VSTO at most 1.844 V, VPSC 2.268 V (pending: the detectors' lag); the pump's input node falls to -1.678 V at 0.6 V (listed: pump_pin)
    * - R3
      - Core fires at power-up at sf 0 C
      - high
      - third core design: a ramp-proportional pull-down on Y holds the outputs low while VSTO ramps
-     - project row pwrup_ratio; S4: 0.064-0.091 at every corner, met
+     - project row pwrup_ratio; S5: 0.064-0.091 at every corner, met
    * - R4
      - CK's low level at fs: pump 61.7 nA at fs 0 C
      - high
      - fourth attempt: ring starved, pump output PMOS 30 um (Design failures, ring and pump entry 11)
-     - S4: pump_out 229.9 nA at fs 0 C, 229.9-1377 nA over all 10 runs, met
+     - S5: pump_out 229.9 nA at fs 0 C, 229.9-1377 nA over all 10 runs, met
    * - R5
      - det's operating point by transient fallback
      - low
      - every det transient starts from every node at 0 V (uic)
-     - bench/det.sp; S4: no fallback note on det
+     - bench/det.sp; S5: no fallback note on det
    * - R6
      - Runs near their time limit (drain at ff 70 C 0.6 V: 483 s of 10 minutes)
      - low
      - ring bounded at 0.6 V (1.5-5.2 MHz in S2's start-up runs); drain holds capped at 200 periods; det without .dc; pump and drain benches 20 minutes
-     - S4: the longest runs 289 s (hand-over, drain) of 900 and 1200 s
+     - S5: the longest runs 287 s (pump) and 275 s (drain) of 1200 s, 269 s (hand-over) of 900 s
    * - R7
      - Review table path and naming
      - low
@@ -141,22 +143,47 @@ S2 is the run of the previous core design.
      - The hand-over's starting point (found in this work): from an operating point VPSC lies below VSTO, the pass switch conducts and VCTL reaches 11-66 % of VSTO before arming (ff 70 C, fs): 11 of 40 hand-overs withheld in S2 and 12 in the run of commit 99a8cdb
      - medium
      - the hand-over starts from the pumping state: VSTO held 40 ring periods and at least 40 us, VCTL and VLOAD at 0 V, VPSC at 1.25 V (psc's clamp takes it to its level)
-     - bench/handover.sp; S4: all 40 hand-overs armed and closed, 20.3-259.9 us (met)
+     - bench/handover.sp; S5: all 40 hand-overs armed and closed, 20.3-259.9 us (met)
    * - R9
      - A VSTO ramp that stops below the trip fires the third core design (found in a hold probe): the reference mirror's gates ride up with VSTO, and D1 latches when the ramp ends
      - high
      - 50 fF from the mirror node PM to VSS sets the mirror up while VSTO ramps, and the tail on tap N6 (R1-b); cost: more lag (Design failures, core entries 30, 31)
-     - bench/block/core.sp: every hold clean at eight corner points; S4: drain, pump_out, coldstart_corners, handover_corners met
+     - bench/block/core.sp: every hold clean at eight corner points; S5: drain, pump_out, coldstart_corners, handover_corners met
+   * - M1
+     - The model's pump from held currents alone (found in this work): the 50 pF hand-over 48 % fast (179.2 against 345.2 us)
+     - high
+     - the pump's own charge as a capacitance C_pump on VSTO while the clock runs, from a block run of ring and pump charging 50 pF (36.9 pF at tt); closed-form case pump_cap (make model-check)
+     - bench `model`; Design failures, model entry M1; S5: c_pump_pf 36.94
+   * - M2
+     - The switch events take more charge from VSTO than C_B and C_L (found in this work): 53 mV lost at DET1 where C_B alone gives 26 mV; err_pct 26.6 % with C_pump alone
+     - high
+     - the charge that the blocks take within 5 us of each DET edge, from a block run on 50 pF charged by 100 nA (q_pass 1.95 pC, q_load 2.68 pC), taken from the node as each switch shares; closed-form case passon_q
+     - bench `model`; Design failures, model entry M2; S5: err_pct 16.0 %, met
+   * - M3
+     - The model reads the lag at the present slope; the core's lag has memory (found in this work): the model's load closes 74.8 us after its pass switch, the transistors' 113.3 us
+     - low
+     - none yet: err_pct is within 20 % without it; a detector state that follows VSTO through the exponential law of the core's taps would carry the memory
+     - listed: model_lag_memory; Design failures, model entry M3
+   * - F1
+     - Planted circuit fault d1_cascode_as_d2 (tests/faults/d1_cascode_as_d2.patch): D1's cascode at D2's one unit in det1.sch and the drawing
+     - (fault)
+     - signoff's faults check applies it to a copy and reruns d2_above_d1, which must fail; the model's block runs take D1 from the same circuit, so the model moves with it
+     - S5: caught (d2_above_d1 -70.2 to -40.3 mV at the 10 corners). Run F1 (`signoff sim signoff/narkick.toml model --corner tt` on a clean clone of commit a720492 with the patch applied, netlists, core and model rebuilt): the model's D1 1.1236 -> 1.2434 V (over D2's 1.1914 V), the transistors' hand-over 345.2 -> 273.6 us and the model's 289.8 -> 227.2 us (both 21-22 % shorter; err_pct 16.04 -> 16.96 %); t_ready_10nf_ms 70.05 -> 70.04 (on 10 nF the load closes as D1 trips, so the later trip is offset by the pass switch's R_B load that no longer runs before D2)
+   * - P1
+     - Start-up at 0.3 V, ss 0 C takes 1117 us (found in the plot run P1): no row covers 0.3 V at the corners, whose rows run 0.4-0.6 V
+     - medium
+     - none yet; the datasheet states it
+     - run P1 (doc/plots.md, doc/startup_vin.png); listed: startup_ss_0c_300mv
    * - X1
      - Crossing: the core fires inside the drain hold at ss 0 C (0.6 V, and 0.4 V with low passives)
      - high
      - see R1-b and R9
-     - run X1, doc/crossings.md: fired; run CX2 (the design of S4): every hold low; holds of 40 ms still fire at 0 C (listed: core_dc_trip)
+     - run X1, doc/crossings.md: fired; run CX2 (the design of S4 and S5): every hold low; holds of 40 ms still fire at 0 C (listed: core_dc_trip)
    * - X2
      - Crossing: the pump bench past its 10 minutes at ss 0 C
      - low
      - the detectors stay low in the 1.0 V hold (R9); the sign-off's pump bench has 20 minutes
-     - run CX2: both ss crossings inside 10 minutes (2296 and 310 nA); S4: the longest pump run 281 s
+     - run CX2: both ss crossings inside 10 minutes (2296 and 310 nA); S5: the longest pump run 287 s
    * - X3
      - Crossing: no start at 250 mV, ff 70 C
      - low

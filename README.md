@@ -4,16 +4,17 @@ SKY130 cold-start IP for a body-heat (TEG) patch: from 300 mV it clocks itself, 
 capacitor, passes that capacitor with its charge to the boost controller at D1's trip (0.9 V or 1.2 V by
 strap), then closes the load switch at D2.
 
-**Status: second cut, core drawn; sign-off SIGNOFF OPEN.** The five blocks are transistors; the core (D1, D2 and
-the range select) is drawn, DRC-clean, LVS-matched and extracted, and every bench simulates it extracted. Every
-locked row of the transistors is met at every corner, typical and corners alike, but for D2 - D1 under mismatch
-(three recorded designs). The project's own rows on the detectors' lag (pass_late) and the peaks at 0.6 V and at
-70 C are not met, and the pass switch now closes 174 mV late at typical (71 mV before the core's last change): they
-stand in signoff/pending with their reasons. The real-number model and the measurement code are built and tested;
-the model's block runs, its bench and the datasheet are the next stage. Every figure below is from run **S4**:
-`signoff run signoff/core.toml`, then `signoff run signoff/narkick.toml -j 8`, on a clean clone of commit 5d78e36,
-2026-12-21; S4 is named wherever it is cited. S2 is the run of the previous core (commit 9dc4631), S1 that of the
-first cut (commit 4e02252).
+**Status: second cut, core drawn, model built; sign-off SIGNOFF OPEN.** The five blocks are transistors; the core
+(D1, D2 and the range select) is drawn, DRC-clean, LVS-matched and extracted, and every bench simulates it
+extracted. Every locked row is met at every corner, typical and corners alike, but for D2 - D1 under mismatch
+(three recorded designs). The real-number model takes its parameters from block runs at the corner and agrees with
+the transistors' 50 pF hand-over within 16.0 % (limit 20 %); it puts the hand-over of 10 nF at 70.1 ms (stretch
+limit 100 ms). The project's own rows on the detectors' lag (pass_late) and the peaks at 0.6 V are not met: they
+stand in signoff/pending with their reasons, and doc/datasheet.md lists them. Every figure below is from run
+**S5**: `make venv && make test` (`signoff run signoff/core.toml`, then `signoff run signoff/narkick.toml`) on a
+clean clone of commit a720492, 2026-12-21; S5 repeated every figure that S4's 425 runs printed
+(commit 5d78e36, the same circuits) and added the model's. S5 is named wherever it is cited. S2 is the run of the previous core (commit 9dc4631), S1 that
+of the first cut (commit 4e02252).
 
 ```
               10R
@@ -35,7 +36,7 @@ first cut (commit 4e02252).
                                                             +-----------+
 ```
 
-## Results (run S4)
+## Results (run S5)
 
 "Typical" is tt, 0.3 V, 27 C; "corners" are tt, ss, ff, sf, fs at 0.4 and 0.6 V (the TEG's open-circuit voltage)
 and 0 and 70 C as each row names; "mismatch" is 30 fixed-seed samples at each corner and temperature. The source of
@@ -57,9 +58,9 @@ the core alone, extracted. Ranges are over the runs that gave a figure; runs wit
 | pump_out: into 1.0 V from 0.4 V (>= 200 nA) | sch | - | 229.9-1377 nA (229.9 at fs 0 C) | - | met |
 | drain: from VSTO below D1, 70 C (<= 40 nA) | sch | 2.70 / 3.45 nA (0.9 / 1.2 V strap) | 1.36-6.42 nA (6.42 at ff, 1.2 V strap) | - | met |
 | input_power: 0.3 V, VSTO held at 1.0 V (<= 4 uW) | sch | 0.814 uW (144 nA into 1.0 V, f_ck 200 kHz) | - | - | met |
-| model_agreement (<= 20 %) | model | no model bench yet | - | - | pending |
+| model_agreement (<= 20 %) | model and sch | 16.0 % (model 289.8 us, transistors 345.2 us: 50 pF hand-over, 1.2 V strap) | - | - | met |
 | startup_250mv (stretch, <= 1000 us) | sch | - | 157.8-288.1 us at sf, ss and tt 70 C; the other 7 runs do not start at 0.25 V | - | stretch, printed |
-| handover_10nf (stretch, <= 100 ms) | model | no model bench yet | - | - | stretch, printed |
+| handover_10nf (stretch, <= 100 ms) | model | 70.1 ms (10 nF, 0 V to the load closed, 1.2 V strap, 0.3 V; pass switch at 59.5 ms) | - | - | stretch, met |
 | pass_late (project, <= 100 mV) | sch | 173.9 mV | 133-479 mV, over at all 20 | - | pending (typical too) |
 | pwrup_ratio (project, <= 0.1) | ext | 0.080 (0 C), 0.074 (70 C) | 0.064-0.091 | - | met |
 | vsto_peak (project, <= 1.45 V) | sch | 1.355 V | 1.428-1.844 V: over at 18 of 20 | - | typical met, corners pending |
@@ -67,7 +68,13 @@ the core alone, extracted. Ranges are over the runs that gave a figure; runs wit
 | vsto/vpsc/vdev_peak_ho (project, hand-over) | sch | 1.328 V / 1.571 V / 1.571 V | VSTO 1.07-1.768 V, VPSC up to 2.192 V: over at 16 of 40 | - | typical met, corners pending |
 | d1_trip_12_drawn (core alone, 1.05-1.35 V) | ext | 1.1238 V (tt 27 C) | 1.1772 V (ss 0 C), 1.2116 V (ff 70 C) | - | met |
 
-Other figures from S4: the open ratios of the cold start stay at or under 0.023 (pass) and 0.00067 (load) in all 21 runs; the load
+Planted faults (tests/faults/, patches that signoff's faults check applies to a copy; S5: all three caught):
+d2_cascode_as_d1 (D2's cascode at D1's two units: d2_above_d1 -49.3 to -33.0 mV), d1_cascode_as_d2 (D1's cascode at
+D2's one unit: d2_above_d1 -70.2 to -40.3 mV; the model moves with it: run F1 in doc/design_review.rst, its D1 from
+1.124 to 1.243 V and its hand-over from 289.8 to 227.2 us, with the transistors' from 345.2 to 273.6 us), and the
+layout fault strap_switch_wrong_node (signoff/core.toml: LVS refuses it).
+
+Other figures from S5 (as in S4): the open ratios of the cold start stay at or under 0.023 (pass) and 0.00067 (load) in all 21 runs; the load
 closes 6.1-117.5 us after the pass switch (lead_us); the pump's input node PIN falls to -1.678 V at 0.6 V
 (pin_min_v; listed: pump_pin); D1's lag at 50 mV/us (d1_lag_mv) is 390 mV at ff 70 C, and at the other corners DET1
 rises only once det's ramp has stopped at D1 + 0.4 V, or not within the run at 0 C; the hysteresis at 70 C is
@@ -79,10 +86,14 @@ Read from a saved waveform of the typical cold start (the typical cold start's d
 fallen to 0.34 mV/us; VSTO peaks at 1.353 V at 800 us, and DET2 rises at 807.0 us at 1.345 V, some 165 mV above
 D2's slow-ramp trip, as VSTO stops rising. Both switches act only where VSTO's rise stalls: the met cold-start row
 rests on the pump's ceiling at 0.3 V lying above the late trips (listed: core_dynamics). No node passes 1.63 V
-(psc's flying nodes; VPSC 1.598 V), and the lowest is -0.26 V (sw's level-shifter nodes, a short dip). Each run ended inside half of its bench's minutes (the
-longest: hand-over and drain 289 s of 900 and 1200 s), and S4 took 27.6 minutes on 8 cores.
+(psc's flying nodes; VPSC 1.598 V), and the lowest is -0.26 V (sw's level-shifter nodes, a short dip). Each run of S5 ended inside half of its bench's minutes (the
+longest: pump 287 s of 1200 s; the model bench 68 s of 600 s), and S5's two sign-off runs took 26.4 minutes on 8 cores.
+The model bench's parameters at tt (model/params_tt.txt, S5): f_ck 202.9 kHz; the pump 222 nA into 0.3 V, 144 nA
+into 1.0 V, 33.6 nA into 1.5 V; C_pump 36.9 pF; D1 1.1236 V and D2 1.1897 V rising (0.03 mV/us), 0.394 V and
+0.390 V falling; D1's lag -17, 38, 97, 184, 279 and 392 mV at 0.01, 0.1, 0.3, 1, 3 and 10 mV/us; the drain 0.03-0.50
+nA; the switch events 1.95 pC (pass-on) and 2.68 pC (load-on).
 
-### Layout (run S4)
+### Layout (run S5)
 
 ![core layout](doc/core_layout.png)
 
@@ -118,6 +129,20 @@ READY (DET1 and DET2 high: load switch closed, ring halted). Below D2's falling 
 and the ring restarts; below D1's falling trip, which lies under D2's, the pass switch reopens. There is no
 clocked logic, so there is no OpenROAD flow.
 
+### The model
+
+model/narkick.sv is a real-number SystemVerilog model of the IP at one corner, run in Verilator (`--binary
+--timing`). It reads like its equations: C dV/dt = [ck] I_pump(V) - I_drain(V) - [pass] V / R_B - [load] V / R_L
+on VSTO, with C = C_STO + [ck] C_pump + [pass] C_B + [load] C_L; each detector rises at its trip plus a lag read at
+VSTO's present slope and falls at its falling trip; each switch that closes shares charge, V <- (C V + C_x V_x -
+Q_x) / (C + C_x), charge conserved. Its parameters come from block runs at the corner that signoff sets
+(narkick/extract.py, decks in bench/model/, every run made afresh): the ring's f_ck and the pump's current at 13
+held levels of VSTO (ring and pump alone), the pump's own charge C_pump from a charge-up of 50 pF (Design failures,
+model entry M1), the core's trips and lags on ramps of 0.01-10 mV/us, the drain of ring, psc, core and switches
+below D1, and the charge Q_x that each switch event takes from VSTO (entry M2). The command bench `model` runs them,
+then the transistor hand-over (bench/handover.sp, 50 pF, 1.2 V strap) and the model from the same start, and prints
+err_pct and the model's 10 nF cold start, t_ready_10nf_ms.
+
 ## What
 
 ### Signals (spice/narkick.spice)
@@ -140,6 +165,8 @@ make test       # what CI runs: netlists, layout, the model and its checks, pyte
                 #   signoff/narkick.toml, signoff/pending, the time (`make venv` first: pytest from requirements-test.txt)
 make model      # the real-number model (model/, Verilator) -> build/model/; make model-check runs its closed-form checks
 make crossings  # the crossing runs outside CI (bench/crossings.toml; results in doc/crossings.md)
+make plots      # the datasheet's plots outside CI (bench/plots.toml, then doc/plots.py; matplotlib from requirements-doc.txt)
+make model-example  # the model on model/params_tt.txt: the 50 pF hand-over and cold start, the 10 nF cold start
 make block B=pump WITH=ring CORNER=ss TEMP=0 VDD=0.4   # one block bench (bench/block/), its own run folder
 ```
 
@@ -155,10 +182,10 @@ list (signoff/pending), which CI prints; FAIL and ERROR fail CI.
 | xschem/ | leaf cells ring, pump, psc, sw, and core (rsel, dref, det1, det2), one block a file, with the reason for each size beside its device |
 | spice/narkick.spice | the hand-written top level, with estimated wire loads between the blocks |
 | layout/ | core.tcl, the core's drawing (Magic, the kit's device cells); png.py, which makes doc/core_layout.png |
-| bench/*.sp | the sign-off benches (plain ngspice decks); bench/block/ the block benches; bench/crossings.toml the crossing runs |
+| bench/*.sp | the sign-off benches (plain ngspice decks); bench/block/ the block benches; bench/model/ the model's block runs (decks that narkick/extract.py fills in); bench/crossings.toml the crossing runs; bench/plots.toml and bench/plot/ the datasheet's plot runs |
 | signoff/ | narkick.toml (the whole IP, kind models), core.toml (the drawn core, kind analog), narkick.limits.toml (the locked limits), pending (what is not met or not built) |
-| model/ | the real-number model of the IP (narkick.sv, its parameter reader narkick_params.sv, narkick_dut.svh the benches' shared instance, tb_narkick.sv for one case, tb_checks.sv for the closed-form checks, params_tt_example.txt an illustration) |
-| narkick/ | Python product code: measure.py (crossings, means over whole periods, the two-point Thevenin fit, the waveform reader) |
-| tests/ | test_measure.py (pytest), cases/ (inputs the project writes, with their generator), faults/ (the planted faults: patches applied to a copy by signoff's faults check) |
-| doc/ | design_review.rst (each review finding, its fix and the run that covers it), crossings.md (the crossing runs), core_layout.png |
+| model/ | the real-number model of the IP (narkick.sv, its parameter reader narkick_params.sv, narkick_dut.svh the benches' shared instance, tb_narkick.sv for one case, tb_checks.sv for the closed-form checks, params_tt.txt the parameters of run S5 at tt, a generated file) |
+| narkick/ | Python product code: measure.py (the waveform reader, crossings, integrals, means over whole periods, the two-point Thevenin fit); extract.py (the model bench: block runs at signoff's corner, the parameter file, the transistor hand-over and the model) |
+| tests/ | test_measure.py and test_extract.py (pytest), cases/ (inputs the project writes, with their generator, and the model's closed-form cases), faults/ (the planted faults: patches applied to a copy by signoff's faults check) |
+| doc/ | datasheet.md; design_review.rst (each review finding, its fix and the run that covers it); crossings.md (the crossing runs); plots.md and plots.py (the datasheet's plots, `make plots`) with the PNGs they make; core_layout.png |
 | notes/failures.md | each design failure met: symptom, cause, fix |
