@@ -8,7 +8,8 @@
 * ratios stayed at most 0.1 from VIN + 0.3 V to D1 - 20 mV, the pass switch closed first, and it is still
 * closed over the 1 us after the load closed (DR2, DR3). pass_late_mv is VSTO when the pass switch closes less
 * D1's trip (R1); vsto_max_v, vpsc_max_v and vdev_max_v are the run's peaks (DR5, R2); pin_min_v is the lowest
-* level of the pump's input node PIN.
+* level of the pump's input node PIN. Each run also writes its waveform (coldstart_wave.txt, 2000 points; the
+* datasheet's plot reads the typical one) and prints t_end_us and wave_points.
 .include spice/narkick.spice
 .include bench/ip.inc
 .param strap=1 tegon=0
@@ -55,6 +56,29 @@ let n = length(time)
 let t_end = time[n-1]
 let cnt_end = v(cnt)[n-1]
 echo "periods = $&cnt_end"
+let t_end_us = t_end * 1e6
+echo "t_end_us = $&t_end_us"
+* the waveform for the datasheet (doc/plots.py): VIN, VSTO, VCTL, VLOAD, DET1, DET2 on 2000 even time points from 0
+* to the run's end (linear interpolation), written with wrdata to coldstart_wave.txt in the run folder, from a plot
+* of its own; the measures below run on the simulation's own plot
+set polydegree = 1
+set cold = $curplot
+let dtw = t_end / 1999
+setplot new
+let time_s = vector(2000) * {$cold}.dtw
+setscale time_s
+let vin = interpolate({$cold}.v(vin))
+let vsto = interpolate({$cold}.v(vsto))
+let vctl = interpolate({$cold}.v(vctl))
+let vload = interpolate({$cold}.v(vload))
+let det1 = interpolate({$cold}.v(xdut.det1))
+let det2 = interpolate({$cold}.v(xdut.det2))
+set wr_singlescale
+set wr_vecnames
+wrdata coldstart_wave.txt vin vsto vctl vload det1 det2
+let wave_points = length(vsto)
+echo "wave_points = $&wave_points"
+setplot $cold
 meas tran vsto_max_v max v(vsto)
 meas tran vpsc_max_v max v(xdut.vpsc)
 meas tran vhi max v(vhi)

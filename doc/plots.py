@@ -23,7 +23,11 @@ TEMPS = [0, 27, 70]
 # resistor and capacitor corners of bench/plots.toml, for the captions
 PASSIVES = {"tt": "typ", "ss": "high", "ff": "low", "sf": "typ", "fs": "typ"}
 VINS = ["0.25", "0.3", "0.35", "0.4", "0.45", "0.5", "0.55", "0.6"]
-PUMP_LEVELS_MV = list(range(300, 1501, 100))
+# the pump's held levels and windows: narkick/extract.py's (the model bench's pump_hold runs, --pump)
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from narkick.extract import PUMP_FROM, PUMP_LEVELS, PUMP_TO  # noqa: E402
+
+PUMP_LEVELS_MV = [round(v * 1e3) for v in PUMP_LEVELS]
 # the runs that each bench makes for the plots: corners of bench/plots.toml, and a VIN sweep where it has one
 RUNS = {
     "coldstart_wave": {"corners": ["tt_27"], "vins": None},
@@ -71,21 +75,28 @@ class Run:
         if not os.path.isdir(self.path):
             raise PlotError(f"{self.name}: no run folder {self.path} (run `make plots` or "
                             f"`signoff sim bench/plots.toml {bench} {' '.join(sim_args(bench))}`)")
-        log = os.path.join(self.path, "run.log")
-        deck = os.path.join(self.path, "run.sp")
-        for f in (log, deck):
-            if not os.path.isfile(f):
-                raise PlotError(f"{self.name}: no {f}")
-        # the corner the deck ran at, from signoff's first line of run.sp
-        with open(deck) as fh:
-            first = fh.readline().strip()
-        m = CORNER_RE.match(first)
-        if not m:
-            raise PlotError(f"{self.name}: {deck} does not start with '* run at PROCESS, VDD V, TEMP C' ({first!r})")
-        self.process, self.vdd, self.temp = m.group(1), float(m.group(2)), float(m.group(3))
-        self.passives = m.group(4) or "typ"
-        if (m.group(5) or "typ") != self.passives:
-            raise PlotError(f"{self.name}: {deck} ran with res {self.passives} and cap {m.group(5)}")
+        if os.path.isfile(os.path.join(self.path, "command.log")):
+            # a command bench (the pump curve): its log, and the corner from the header that signoff gave it
+            log = os.path.join(self.path, "command.log")
+            deck = os.path.join(self.path, "header.spice")
+            self.process, self.vdd, self.temp, self.passives = header_corner(deck, self.name)
+            first = f"* run at {self.process}, {self.vdd} V, {self.temp} C, res and cap {self.passives}"
+        else:
+            log = os.path.join(self.path, "run.log")
+            deck = os.path.join(self.path, "run.sp")
+            for f in (log, deck):
+                if not os.path.isfile(f):
+                    raise PlotError(f"{self.name}: no {f}")
+            # the corner the deck ran at, from signoff's first line of run.sp
+            with open(deck) as fh:
+                first = fh.readline().strip()
+            m = CORNER_RE.match(first)
+            if not m:
+                raise PlotError(f"{self.name}: {deck} does not start with '* run at PROCESS, VDD V, TEMP C' ({first!r})")
+            self.process, self.vdd, self.temp = m.group(1), float(m.group(2)), float(m.group(3))
+            self.passives = m.group(4) or "typ"
+            if (m.group(5) or "typ") != self.passives:
+                raise PlotError(f"{self.name}: {deck} ran with res {self.passives} and cap {m.group(5)}")
         process, temp = corner_parts(corner)
         vdd = 0.3 if vin is None else float(vin)
         if (self.process != process or abs(self.temp - temp) > 1e-9 or abs(self.vdd - vdd) > 1e-9
@@ -126,6 +137,25 @@ class Run:
             raise PlotError(f"{self.name}: figure {name} withheld ({self.withheld[name]}) in {self.path}/run.log")
         why = "; ".join(f"{n} withheld: {r}" for n, r in self.withheld.items())
         raise PlotError(f"{self.name}: no figure {name} in {self.path}/run.log" + (f" ({why})" if why else ""))
+
+
+def header_corner(path, name):
+    """(process, vdd, temp, passives) of a command bench's run, from the header.spice that signoff wrote for it: the
+    process from its corner section (corners/PROCESS.spice), .param vdd, .temp, and the res/cap corner file."""
+    if not os.path.isfile(path):
+        raise PlotError(f"{name}: no {path}")
+    text = open(path).read()
+    proc = re.search(r"/corners/(\w+)\.spice", text)
+    vdd = re.search(r"^\.param vdd=([0-9.eE+-]+)\s*$", text, re.M)
+    temp = re.search(r"^\.temp (-?[0-9.eE+-]+)\s*$", text, re.M)
+    rc = re.search(r"/rescap/res_(\w+?)__cap_(\w+?)\.spice", text)
+    if not (proc and vdd and temp and rc):
+        raise PlotError(f"{name}: {path} does not name the process, .param vdd, .temp and the res/cap corner")
+    words = {"typical": "typ", "high": "high", "low": "low"}
+    res, cap = words.get(rc.group(1), rc.group(1)), words.get(rc.group(2), rc.group(2))
+    if res != cap:
+        raise PlotError(f"{name}: {path} ran with res {res} and cap {cap}")
+    return proc.group(1), float(vdd.group(1)), float(temp.group(1)), res
 
 
 def sim_args(bench):
@@ -190,7 +220,7 @@ def plot_coldstart(plt, runs, out):
     vsto_max = run.get("vsto_max_v")
     rows = run.get("wave_points")
     t_pass = run.get("t_pass_us", allow_withheld=True)
-    t_load = run.get("t_load_us", allow_withheld=True)
+    t_load = run.get("t_ready_us", allow_withheld=True)  # coldstart's load-switch closure, timed from 0 V
     wave = read_wave(os.path.join(run.path, "coldstart_wave.txt"), int(round(rows)))
     t_us = [x * 1e6 for x in wave["time_s"]]
     if abs(t_us[-1] - t_end_us) > 1e-3 * t_end_us:
@@ -288,13 +318,14 @@ def plot_pump(plt, runs, out):
     ax.axhline(0, color="0.5", lw=0.7)
     ax.set_xlabel("VSTO, held (V)")
     ax.set_ylabel("net output current into VSTO (nA)")
-    ax.set_xlim(0.25, 1.55)
+    ax.set_xlim(-0.05, xs[-1] + 0.05)
     ax.grid(True, lw=0.3)
     ax.legend(fontsize=8, frameon=False, loc="upper right")
     drifts = ", ".join(f"{corner_parts(c)[0]} {curves[c][2]:.1f} nA" for c in corners)
-    ax.text(0.02, 0.03, "each point: mean over 20 whole clock periods, after 58 periods at that level;\n"
-            f"largest change from the 20 periods before: {drifts}", transform=ax.transAxes, fontsize=7, color="0.3")
-    ax.set_title("Pump output current against held VSTO: ring + pump, VIN 0.3 V behind 10 Ω", fontsize=9.5)
+    n = PUMP_TO - PUMP_FROM
+    ax.text(0.02, 0.03, f"each point: a run of its own, mean over {n} whole clock periods after {PUMP_FROM};\n"
+            f"largest change from the {n} periods before: {drifts}", transform=ax.transAxes, fontsize=7, color="0.3")
+    ax.set_title("Pump output current against held VSTO: ring + pump, VIN 0.3 V behind 10 Ω, via 100 Ω", fontsize=9.5)
     made_by(fig, os.path.relpath(bench_dir(runs, "pump_iv")) + "/{" + ",".join(corners) + "}")
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     return save(fig, out, "pump_iv.png"), fig

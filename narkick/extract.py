@@ -7,6 +7,7 @@ SIGNOFF_DIR (this run's folder), SIGNOFF_CORNER, SIGNOFF_VDD and SIGNOFF_TEMP se
     python3 -m narkick.extract              the block runs, the model's parameter file, the transistor hand-over,
                                             the model's hand-over and 10 nF cold start; prints figures
     python3 -m narkick.extract --params     the block runs and the parameter file alone
+    python3 -m narkick.extract --pump       the pump's held currents alone (the datasheet's pump curve)
 
 Each block run is a deck of bench/model/ (written into a folder of its own under SIGNOFF_DIR, one ngspice thread
 a run, at most WORKERS runs at once):
@@ -214,7 +215,11 @@ def pump_hold(runner, root, level, vdd):
                                PUMP_FROM, PUMP_TO, name)
     # the ring's start: its first rising edge after VIN reached 90 % of vdd, in periods of the settled ring
     t_vin = cross(w["time"], w["v(vin)"], 0.9 * vdd, "rise")
-    return dict(v=level, i=i, f=f, start_periods=max(0.0, (edges[0] - t_vin) * f))
+    # settling: the mean over the PUMP_TO - PUMP_FROM periods before the window
+    y = [a - 0.5 * b for a, b in zip(w["v(ck)"], w["v(vin)"])]
+    a = edges[2 * PUMP_FROM - PUMP_TO]
+    i_prev = mean_periods(w["time"], w["v(iout)"], y, 0.0, a - 1e-15, edges[PUMP_FROM] + 1e-15)
+    return dict(v=level, i=i, f=f, start_periods=max(0.0, (edges[0] - t_vin) * f), drift=abs(i - i_prev))
 
 
 def pump_charge(runner, root, d1, pumps):
@@ -406,11 +411,27 @@ def _interp(x, y, u):
     raise MeasureError(f"{u} V lies outside the held levels {x[0]}..{x[-1]} V")
 
 
+def pump_curve(root, header, netlist, out, vdd):
+    """--pump: the pump_hold runs alone (the datasheet's pump curve, bench/plots.toml): iout_<mV>mv_na at each
+    level of PUMP_LEVELS, f_ck_khz (their mean) and drift_max_na, the largest change of a level's mean from the
+    same number of whole periods before its window."""
+    runner = Runner(root, header, netlist, out)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        pumps = [x.result() for x in [pool.submit(pump_hold, runner, root, v, vdd) for v in PUMP_LEVELS]]
+    for p in pumps:
+        print(f"iout_{round(p['v'] * 1e3)}mv_na = {p['i'] * 1e9:.6g}")
+    print(f"f_ck_khz = {sum(p['f'] for p in pumps) / len(pumps) / 1e3:.6g}")
+    print(f"drift_max_na = {max(p['drift'] for p in pumps) * 1e9:.6g}")
+    return 0
+
+
 def main(argv):
     root = os.getcwd()
     header, netlist, out = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), env("SIGNOFF_DIR")
     vdd, temp, corner = float(env("SIGNOFF_VDD")), float(env("SIGNOFF_TEMP")), env("SIGNOFF_CORNER")
     only_params = "--params" in argv
+    if "--pump" in argv:
+        return pump_curve(root, header, netlist, out, vdd)
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         ho = None if only_params else pool.submit(handover, Runner(root, header, netlist, out), root)
         path, figs = extract(root, out, vdd, temp, corner, pool, header, netlist)
