@@ -192,11 +192,11 @@ def ramp_trips(w, t_ramp, t_down=None, what="ramp"):
 
 def held_mean(d, names, current, periods, p_from, p_to, what):
     """(mean current over whole ring periods p_from..p_to, f_ck, the wave) from hold.txt; the ring period from
-    CK's rising crossings of VIN / 2, counted from the first (the count node counts half-swings: two a period)."""
+    CK's rising crossings of VIN / 2 after the TEG's 10 us rise, counted from the first."""
     w = read_wrdata(os.path.join(d, "hold.txt"), names, singlescale=True)
     t, ck, vin = w["time"], w["v(ck)"], w["v(vin)"]
     y = [a - 0.5 * b for a, b in zip(ck, vin)]
-    # CK's edges once VIN is up (the TEG's 10 us rise makes no edges counted here)
+    # CK's edges from the end of the TEG's 10 us rise, where the decks' period count starts too
     edges = [x for x in crossings(t, y, 0.0, "rise") if x > 10e-6]
     if len(edges) < p_to + 1:
         raise MeasureError(f"{what}: {len(edges)} rising CK edges, fewer than the {p_to + 1} that periods "
@@ -213,7 +213,8 @@ def pump_hold(runner, root, level, vdd):
     d, text = runner.run(name, fill(template(root, "pump_hold.sp"), values, name))
     i, f, w, edges = held_mean(d, ["v(ck)", "v(vin)", "v(iout)", "v(cnt)"], "v(iout)", PUMP_PERIODS,
                                PUMP_FROM, PUMP_TO, name)
-    # the ring's start: its first rising edge after VIN reached 90 % of vdd, in periods of the settled ring
+    # the ring's start: its first rising edge after the TEG's rise, from VIN at 90 % of vdd, in periods of the
+    # settled ring (a ring that already runs during the rise, as at ff 70 C, from its first edge after 10 us)
     t_vin = cross(w["time"], w["v(vin)"], 0.9 * vdd, "rise")
     # settling: the mean over the PUMP_TO - PUMP_FROM periods before the window
     y = [a - 0.5 * b for a, b in zip(w["v(ck)"], w["v(vin)"])]
