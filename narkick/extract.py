@@ -58,6 +58,10 @@ LAG_HOLD = 40e-6             # s: the hand-over holds VSTO 40 us (at least) befo
 # VSTO held for the pump: from 0 V (the cold start's first instants) to above the pump's ceiling at 0.3 V
 PUMP_LEVELS = (0.0, 0.15, 0.3, 0.5, 0.7, 0.9, 1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6)
 PUMP_PERIODS, PUMP_FROM, PUMP_TO = 100, 60, 100    # count; mean over whole periods PUMP_FROM..PUMP_TO
+# the decks' smooth period count runs ahead of CK's whole crossings where CK wiggles about VIN / 2 (104 counted for
+# 83 crossings at ff 70 C, VSTO held at 0 V; listed: pump_count): the runs go on for 1.5 times the count they need,
+# and the windows are taken from the crossings themselves
+COUNT_MARGIN = 1.5
 CHARGE_C, CHARGE_PERIODS = 50e-12, 40              # F; the hold's ring periods (as the hand-over bench)
 CHARGE_FROM, CHARGE_TO = 0.2, -0.1                 # V under D1: the window timed (past the release's transient)
 EVENT_C, EVENT_I = 50e-12, 100e-9                  # F, A: the storage node and its charging current
@@ -196,7 +200,7 @@ def held_mean(d, names, current, periods, p_from, p_to, what):
     w = read_wrdata(os.path.join(d, "hold.txt"), names, singlescale=True)
     t, ck, vin = w["time"], w["v(ck)"], w["v(vin)"]
     y = [a - 0.5 * b for a, b in zip(ck, vin)]
-    # CK's edges from the end of the TEG's 10 us rise, where the decks' period count starts too
+    # CK's edges from the end of the TEG's 10 us rise (the ring's first edges, and none at all at most corners)
     edges = [x for x in crossings(t, y, 0.0, "rise") if x > 10e-6]
     if len(edges) < p_to + 1:
         raise MeasureError(f"{what}: {len(edges)} rising CK edges, fewer than the {p_to + 1} that periods "
@@ -209,7 +213,7 @@ def held_mean(d, names, current, periods, p_from, p_to, what):
 
 def pump_hold(runner, root, level, vdd):
     name = f"pump_{level:.2f}".replace(".", "p")
-    values = dict(vhold=level, periods=PUMP_PERIODS + 4, tstep=10e-9, tstop=20e-3, tmax=50e-9)
+    values = dict(vhold=level, periods=COUNT_MARGIN * PUMP_PERIODS + 4, tstep=10e-9, tstop=20e-3, tmax=50e-9)
     d, text = runner.run(name, fill(template(root, "pump_hold.sp"), values, name))
     i, f, w, edges = held_mean(d, ["v(ck)", "v(vin)", "v(iout)", "v(cnt)"], "v(iout)", PUMP_PERIODS,
                                PUMP_FROM, PUMP_TO, name)
@@ -288,8 +292,8 @@ def event_charges(w, span, base, what="events"):
 def drain_hold(runner, root, level):
     name = f"drain_{level:.3f}".replace(".", "p")
     tr = level / 50e3
-    values = dict(vhold=level, tr=tr, strap=STRAP, periods=DRAIN_PERIODS + 4, tstep=10e-9, tstop=20e-3,
-                  tmax=50e-9)
+    values = dict(vhold=level, tr=tr, strap=STRAP, periods=COUNT_MARGIN * DRAIN_PERIODS + 4, tstep=10e-9,
+                  tstop=20e-3, tmax=50e-9)
     d, text = runner.run(name, fill(template(root, "drain_hold.sp"), values, name))
     names = ["v(ck)", "v(vin)", "v(idr)", "v(det1)", "v(det2)", "v(vsto)"]
     i, f, w, edges = held_mean(d, names, "v(idr)", DRAIN_PERIODS, DRAIN_FROM, DRAIN_TO, name)

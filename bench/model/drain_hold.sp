@@ -20,9 +20,7 @@ Rl vload 0 1Meg
 Cl vload 0 1p
 Rsth strap vsto {1k + (1 - @strap@) * 1T}
 Rstl strap 0 {1k + @strap@ * 1T}
-* the count starts once the TEG is up (10 us), as the mean's window counts CK's edges from there: a ring that runs
-* during the rise (ff 70 C) made the count end before the window
-Bck ckq 0 V = time < 10u ? 0 : 0.5 * (1 + tanh((v(ck) - 0.5 * v(vin)) / 0.01))
+Bck ckq 0 V = 0.5 * (1 + tanh((v(ck) - 0.5 * v(vin)) / 0.01))
 Bcnt 0 cnt I = abs(ddt(v(ckq))) / 2
 Ccnt cnt 0 1
 Rcnt cnt 0 1e12

@@ -88,7 +88,7 @@ D2's slow-ramp trip, as VSTO stops rising. Both switches act only where VSTO's r
 rests on the pump's ceiling at 0.3 V lying above the late trips (listed: core_dynamics). No node passes 1.63 V
 (psc's flying nodes; VPSC 1.598 V), and the lowest is -0.26 V (sw's level-shifter nodes, a short dip). Each run of S5 ended inside half of its bench's minutes (the
 longest: pump 287 s of 1200 s; the model bench 68 s of 600 s), and S5's two sign-off runs took 26.4 minutes on 8 cores.
-The model bench's parameters at tt (model/params_tt.txt, S5): f_ck 202.9 kHz; the pump 222 nA into 0.3 V, 144 nA
+The model bench's parameters at tt (S5; model/params_tt.txt holds those of the model bench on commit 1ae576b, the same to four digits): f_ck 202.9 kHz; the pump 222 nA into 0.3 V, 144 nA
 into 1.0 V, 33.6 nA into 1.5 V; C_pump 36.9 pF; D1 1.1236 V and D2 1.1897 V rising (0.03 mV/us), 0.394 V and
 0.390 V falling; D1's lag -17, 38, 97, 184, 279 and 392 mV at 0.01, 0.1, 0.3, 1, 3 and 10 mV/us; the drain 0.03-0.50
 nA; the switch events 1.95 pC (pass-on) and 2.68 pC (load-on).
@@ -184,7 +184,7 @@ list (signoff/pending), which CI prints; FAIL and ERROR fail CI.
 | layout/ | core.tcl, the core's drawing (Magic, the kit's device cells); png.py, which makes doc/core_layout.png |
 | bench/*.sp | the sign-off benches (plain ngspice decks); bench/block/ the block benches; bench/model/ the model's block runs (decks that narkick/extract.py fills in); bench/crossings.toml the crossing runs; bench/plots.toml and bench/plot/ the datasheet's plot runs |
 | signoff/ | narkick.toml (the whole IP, kind models), core.toml (the drawn core, kind analog), narkick.limits.toml (the locked limits), pending (what is not met or not built) |
-| model/ | the real-number model of the IP (narkick.sv, its parameter reader narkick_params.sv, narkick_dut.svh the benches' shared instance, tb_narkick.sv for one case, tb_checks.sv for the closed-form checks, params_tt.txt the parameters of run S5 at tt, a generated file) |
+| model/ | the real-number model of the IP (narkick.sv, its parameter reader narkick_params.sv, narkick_dut.svh the benches' shared instance, tb_narkick.sv for one case, tb_checks.sv for the closed-form checks, params_tt.txt the model bench's parameters at tt, a generated file) |
 | narkick/ | Python product code: measure.py (the waveform reader, crossings, integrals, means over whole periods, the two-point Thevenin fit); extract.py (the model bench: block runs at signoff's corner, the parameter file, the transistor hand-over and the model) |
 | tests/ | test_measure.py and test_extract.py (pytest), cases/ (inputs the project writes, with their generator, and the model's closed-form cases), faults/ (the planted faults: patches applied to a copy by signoff's faults check) |
 | doc/ | datasheet.md; design_review.rst (each review finding, its fix and the run that covers it); crossings.md (the crossing runs); plots.md and plots.py (the datasheet's plots, `make plots`) with the PNGs they make; core_layout.png |
