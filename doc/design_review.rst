@@ -3,7 +3,7 @@ narkick: design review table
 
 Each finding of the design review of the plan (narkick: design review of the plan, findings DR1-DR16), each
 repair of the review of the first landing (R1-R7, and R1-b, R8 and R9 found in this work), each finding of the model's work (M1-M3),
-each planted fault that moves a figure of the model (F1), each finding of the plot runs (P1) and each crossing case (X1-X6,
+each planted fault that moves a figure of the model (F1), each finding of the plot runs (P1), the reading of the typical waveform (RT1) and each crossing case (X1-X6,
 narkick: crossing runs), with the
 failing case, its severity, the fix or the reason for none, and the bench, row or run that covers it with its latest
 result. Severity: **high** breaks a locked row or overstresses a device; **medium** makes a figure untrustworthy or
@@ -174,6 +174,11 @@ S2 is the run of the previous core design.
      - medium
      - none yet; the datasheet states it
      - run P1 (doc/plots.md, doc/startup_vin.png); listed: startup_ss_0c_300mv
+   * - RT1
+     - Device ratings in the typical cold start, which no row bounds device by device: a met row can hide a late event or an overstress
+     - medium
+     - none needed at typical: read from S5's tt cold-start deck rerun with every node saved, each of the 293 devices' terminal pairs taken from the flattened netlist
+     - run RT1: widest span 1.688 V (sw's MPA, MPB: PGB to VPSC at the pass closure, 689.5 us), highest node 1.628 V (psc), lowest -0.26 V for 6 ns (sw, 807 us); DET1 at 689.4 us with VSTO at 1.32 V, 210 mV over its slow-ramp trip, DET2 at 807.0 us (R1; listed: core_dynamics)
    * - X1
      - Crossing: the core fires inside the drain hold at ss 0 C (0.6 V, and 0.4 V with low passives)
      - high

@@ -324,7 +324,7 @@ def plot_pump(plt, runs, out):
     drifts = ", ".join(f"{corner_parts(c)[0]} {curves[c][2]:.1f} nA" for c in corners)
     n = PUMP_TO - PUMP_FROM
     ax.text(0.02, 0.03, f"each point: a run of its own, mean over {n} whole clock periods after {PUMP_FROM};\n"
-            f"largest change from the {n} periods before: {drifts}", transform=ax.transAxes, fontsize=7, color="0.3")
+            f"largest change between the window's halves: {drifts}", transform=ax.transAxes, fontsize=7, color="0.3")
     ax.set_title("Pump output current against held VSTO: ring + pump, VIN 0.3 V behind 10 Ω, via 100 Ω", fontsize=9.5)
     made_by(fig, os.path.relpath(bench_dir(runs, "pump_iv")) + "/{" + ",".join(corners) + "}")
     fig.tight_layout(rect=(0, 0.03, 1, 1))

@@ -220,11 +220,12 @@ def pump_hold(runner, root, level, vdd):
     # the ring's start: its first rising edge after the TEG's rise, from VIN at 90 % of vdd, in periods of the
     # settled ring (a ring that already runs during the rise, as at ff 70 C, from its first edge after 10 us)
     t_vin = cross(w["time"], w["v(vin)"], 0.9 * vdd, "rise")
-    # settling: the mean over the PUMP_TO - PUMP_FROM periods before the window
+    # settling: the change of the mean between the window's two halves
     y = [a - 0.5 * b for a, b in zip(w["v(ck)"], w["v(vin)"])]
-    a = edges[2 * PUMP_FROM - PUMP_TO]
-    i_prev = mean_periods(w["time"], w["v(iout)"], y, 0.0, a - 1e-15, edges[PUMP_FROM] + 1e-15)
-    return dict(v=level, i=i, f=f, start_periods=max(0.0, (edges[0] - t_vin) * f), drift=abs(i - i_prev))
+    mid = (PUMP_FROM + PUMP_TO) // 2
+    half = [mean_periods(w["time"], w["v(iout)"], y, 0.0, edges[a] - 1e-15, edges[b] + 1e-15)
+            for a, b in ((PUMP_FROM, mid), (mid, PUMP_TO))]
+    return dict(v=level, i=i, f=f, start_periods=max(0.0, (edges[0] - t_vin) * f), drift=abs(half[1] - half[0]))
 
 
 def pump_charge(runner, root, d1, pumps):
@@ -418,8 +419,8 @@ def _interp(x, y, u):
 
 def pump_curve(root, header, netlist, out, vdd):
     """--pump: the pump_hold runs alone (the datasheet's pump curve, bench/plots.toml): iout_<mV>mv_na at each
-    level of PUMP_LEVELS, f_ck_khz (their mean) and drift_max_na, the largest change of a level's mean from the
-    same number of whole periods before its window."""
+    level of PUMP_LEVELS, f_ck_khz (their mean) and drift_max_na, the largest change of a level's mean between the
+    two halves of its window."""
     runner = Runner(root, header, netlist, out)
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         pumps = [x.result() for x in [pool.submit(pump_hold, runner, root, v, vdd) for v in PUMP_LEVELS]]

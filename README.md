@@ -81,14 +81,17 @@ rises only once det's ramp has stopped at D1 + 0.4 V, or not within the run at 0
 130-218 mV (1.2 V strap), and D2's falling trip lies 69-78 mV above D1's; at 0 C the down ramp finds no falling trip.
 Over holds longer than the benches' (40 ms, a probe deck on the core's schematic) D1 trips 20-150 mV under its
 slow-ramp trip at tt 27 C and at 0 C (listed: core_dc_trip).
-Read from a saved waveform of the typical cold start (the typical cold start's deck from the CI run on a clean clone of 134a30a, rerun with every node saved): VSTO passes D1's slow-ramp trip
+Read from a saved waveform of the typical cold start (run RT1: S5's tt deck of the cold start, commit a720492, rerun with every node saved; the same events as in the run on 134a30a): VSTO passes D1's slow-ramp trip
 (1.1225 V) at 479.6 us, but DET1 rises only at 689.4 us, at 1.331 V, when VSTO's slope near the pump's ceiling has
 fallen to 0.34 mV/us; VSTO peaks at 1.353 V at 800 us, and DET2 rises at 807.0 us at 1.345 V, some 165 mV above
 D2's slow-ramp trip, as VSTO stops rising. Both switches act only where VSTO's rise stalls: the met cold-start row
 rests on the pump's ceiling at 0.3 V lying above the late trips (listed: core_dynamics). No node passes 1.63 V
-(psc's flying nodes; VPSC 1.598 V), and the lowest is -0.26 V (sw's level-shifter nodes, a short dip). Each run of S5 ended inside half of its bench's minutes (the
+(psc's flying nodes; VPSC 1.598 V), and the lowest is -0.26 V (sw's level-shifter nodes, for 6 ns at 807 us). Over
+every terminal pair of each of the 293 MOSFETs, MIMs and resistors of the IP and the core's copy (the netlist
+flattened, RT1), the largest span is 1.688 V, across sw's MPA and MPB from PGB to VPSC as the pass switch closes
+(689.5 us): no device passes 1.8 V at typical. Each run of S5 ended inside half of its bench's minutes (the
 longest: pump 287 s of 1200 s; the model bench 68 s of 600 s), and S5's two sign-off runs took 26.4 minutes on 8 cores.
-The model bench's parameters at tt (S5; model/params_tt.txt holds those of the model bench on commit 1ae576b, the same to four digits): f_ck 202.9 kHz; the pump 222 nA into 0.3 V, 144 nA
+The model bench's parameters at tt (model/params_tt.txt, S5; the model bench on commit c63ba74 gives the same file): f_ck 202.9 kHz; the pump 222 nA into 0.3 V, 144 nA
 into 1.0 V, 33.6 nA into 1.5 V; C_pump 36.9 pF; D1 1.1236 V and D2 1.1897 V rising (0.03 mV/us), 0.394 V and
 0.390 V falling; D1's lag -17, 38, 97, 184, 279 and 392 mV at 0.01, 0.1, 0.3, 1, 3 and 10 mV/us; the drain 0.03-0.50
 nA; the switch events 1.95 pC (pass-on) and 2.68 pC (load-on).

@@ -42,8 +42,11 @@ TEG --10R-- VIN --> ring --CK,CKB--> pump ----> VSTO (C_STO) ---> core (D1, D2) 
 | VSTO | 1.45 V | design limit of the project rows vsto_peak (DR5): the pass gate supply VPSC sits about 0.3 V above VSTO |
 | VIN | 0.6 V | the highest input that the benches run |
 
-The design itself does **not** yet hold these at every corner at 0.6 V (see "Not met"): VSTO reaches 1.844 V and
-VPSC 2.268 V at ss 0 C, 0.6 V (S5, sch).
+At typical (tt, 27 C, 0.3 V) the cold start holds them: over every terminal pair of each device the widest span is
+1.688 V (sw's pass-gate level shifter as the pass switch closes), the highest node 1.628 V and the lowest -0.26 V
+for 6 ns (run RT1, sch: S5's typical cold-start deck rerun with every node saved). The design does **not** yet
+hold them at every corner at 0.6 V (see "Not met"): VSTO reaches 1.844 V and VPSC 2.268 V at ss 0 C, 0.6 V (S5,
+sch).
 
 ## Operating conditions
 

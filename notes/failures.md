@@ -75,7 +75,12 @@ named, on the commit that met the failure, and from the sign-off runs named in t
 - **`signoff sim` on a configuration without rows leaves spec/values.csv empty, and each call empties its folder.**
   Symptom: no figures for the plot runs in values.csv, and the corners of one bench run in two calls kept only the
   second's. Fix: doc/plots.py reads each run's run.log; `make plots` runs all of a bench's corners in one call.
-
+- **The model's pump hold ended before its window at ff 70 C.** Symptom: `signoff sim bench/plots.toml pump_iv`
+  (narkick.extract --pump) failed at ff 70 C with VSTO held at 0 V: 83 rising CK edges where periods 60..100 need
+  101. Cause: the smooth period count (a tanh comparator of CK against VIN / 2, as on the whole-IP benches) counts
+  CK's wiggles about VIN / 2 too: it reached 104 over 83 whole crossings (listed: pump_count). Gating the count
+  until the TEG's rise ended, tried first, changed nothing. Fix: the pump and drain holds run 1.5 times the count
+  they need; their windows were always taken from CK's crossings, so the tt figures do not move.
 ## Ring and pump
 
 Each entry: symptom, cause, fix (or status). Figures come from `make -C /work/main block B=... WITH=...`
