@@ -173,7 +173,7 @@ S2 is the run of the previous core design.
      - Start-up at 0.3 V, ss 0 C takes 1117 us (found in the plot run P1): no row covers 0.3 V at the corners, whose rows run 0.4-0.6 V
      - medium
      - none yet; the datasheet states it
-     - run P1 (doc/plots.md, doc/startup_vin.png); listed: startup_ss_0c_300mv
+     - runs P1 and P2 (doc/plots.md, doc/startup_vin.png): 1116.8 us; listed: startup_ss_0c_300mv
    * - RT1
      - Device ratings in the typical cold start, which no row bounds device by device: a met row can hide a late event or an overstress
      - medium

@@ -185,7 +185,7 @@ list (signoff/pending), which CI prints; FAIL and ERROR fail CI.
 | xschem/ | leaf cells ring, pump, psc, sw, and core (rsel, dref, det1, det2), one block a file, with the reason for each size beside its device |
 | spice/narkick.spice | the hand-written top level, with estimated wire loads between the blocks |
 | layout/ | core.tcl, the core's drawing (Magic, the kit's device cells); png.py, which makes doc/core_layout.png |
-| bench/*.sp | the sign-off benches (plain ngspice decks); bench/block/ the block benches; bench/model/ the model's block runs (decks that narkick/extract.py fills in); bench/crossings.toml the crossing runs; bench/plots.toml and bench/plot/ the datasheet's plot runs |
+| bench/*.sp | the sign-off benches (plain ngspice decks); bench/block/ the block benches; bench/model/ the model's block runs (decks that narkick/extract.py fills in); bench/crossings.toml the crossing runs; bench/plots.toml the datasheet's plot runs (the sign-off decks and the model bench's pump holds at the plots' corners) |
 | signoff/ | narkick.toml (the whole IP, kind models), core.toml (the drawn core, kind analog), narkick.limits.toml (the locked limits), pending (what is not met or not built) |
 | model/ | the real-number model of the IP (narkick.sv, its parameter reader narkick_params.sv, narkick_dut.svh the benches' shared instance, tb_narkick.sv for one case, tb_checks.sv for the closed-form checks, params_tt.txt the model bench's parameters at tt, a generated file) |
 | narkick/ | Python product code: measure.py (the waveform reader, crossings, integrals, means over whole periods, the two-point Thevenin fit); extract.py (the model bench: block runs at signoff's corner, the parameter file, the transistor hand-over and the model) |

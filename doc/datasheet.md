@@ -4,8 +4,9 @@ SKY130 cold-start IP for a body-heat (TEG) patch. Every figure names its source 
 estimated wire loads; **ext**: the core drawn and extracted, the other blocks schematic; **model**: the real-number
 model) and the run that made it. Run **S5** is `make venv && make test` on a clean clone of commit a720492,
 2026-12-21: `signoff run signoff/core.toml` (SIGNOFF PASS) and `signoff run signoff/narkick.toml` (SIGNOFF OPEN:
-every failing row is on signoff/pending). The plots are from run **P1** (`make plots`, doc/plots.md) in a copy of
-commit c8bb9eb with the plot files, whose circuits, top level and sign-off benches are those of S5. This is a second cut: the rows that are
+every failing row is on signoff/pending). The plots are from run **P2** (`make plots`, doc/plots.md) on a clean clone of
+commit 7823006: its cold start, trips and start-up runs are the sign-off decks on the circuits of S5, and at S5's
+corners (the cold start and start-up at tt, the trips at 0 and 70 C) they printed S5's figures. This is a second cut: the rows that are
 not met are at the end, plainly.
 
 ## What it is
@@ -91,29 +92,29 @@ The 10 nF figure is the model's alone: a transistor run of 70 ms is too long for
 (model/narkick.sv, Verilator) takes every parameter from block runs at the same corner in the same sign-off run
 (narkick/extract.py): the ring's f_ck, the pump's current held at 13 levels of VSTO and its own charge while VSTO
 rises, the drain, the detectors' trips and their lag against slope, and the charge that each switch event takes.
-On 10 nF the detectors see 0.01 mV/us, where the lag is -17 mV (D1 trips under its 0.03 mV/us trip), and the pump's
+In S5's model bench at tt, on 10 nF the detectors see 0.01 mV/us, where the lag is -17 mV (D1 trips under its 0.03 mV/us trip), and the pump's
 own capacitance (37 pF) is 0.4 % of C_STO.
 
 ## Curves
 
 ![typical cold start](coldstart_typ.png)
 
-The typical cold start (P1, sch; tt, 27 C, 0.3 V, 50 pF, 1.2 V strap): VSTO rises for 689 us, DET1 and the pass
+The typical cold start (P2, sch; tt, 27 C, 0.3 V, 50 pF, 1.2 V strap): VSTO rises for 689 us, DET1 and the pass
 switch act with VSTO near 1.33 V, 208 mV above D1's slow-ramp trip (the dotted line), where its rise stalls; the load
 closes at 807 us.
 
 ![trips against temperature](trips_temp.png)
 
-D1 (solid) and D2 (dashed) rising trips at 0, 27 and 70 C, each process corner, both straps (P1, ext).
+D1 (solid) and D2 (dashed) rising trips at 0, 27 and 70 C, each process corner, both straps (P2, ext).
 
 ![pump current](pump_iv.png)
 
-The pump's net output current into a held VSTO at 0.3 V input (P1, sch; ring and pump alone): tt 27 C, ss 0 C and
-ff 70 C. At ff 70 C it sinks current above 1.3 V.
+The pump's net output current into a held VSTO at 0.3 V input (P2, sch; ring and pump alone, the model bench's pump
+holds): tt 27 C, ss 0 C and ff 70 C; at 1.0 V 144.0, 27.1 and 225.8 nA. At ff 70 C it sinks current above 1.3 V.
 
 ![start-up against VIN](startup_vin.png)
 
-Start-up time against the TEG's voltage (P1, sch): at 0.3 V, 187 us (tt 27 C), 1117 us (ss 0 C) and 76 us (ff
+Start-up time against the TEG's voltage (P2, sch): at 0.3 V, 187 us (tt 27 C), 1117 us (ss 0 C) and 76 us (ff
 70 C); at 0.25 V ss 0 C and ff 70 C do not start.
 
 ![core layout](core_layout.png)
@@ -142,7 +143,7 @@ The core as drawn (layout/core.tcl; picture by layout/png.py).
 - **Long holds**: held 40 ms 20-150 mV under the slow-ramp trip, D1 fires at tt 27 C and at 0 C (core_dc_trip).
 - **The pump's input node** falls to -1.678 V at 0.6 V (ff 0 C), taken as reverse bias by the first stage's
   p-well in deep n-well; no check bounds every device there yet.
-- **Start-up at 0.3 V, ss 0 C** takes 1117 us (P1), over the 1000 us of the start-up rows, which the corners run at
+- **Start-up at 0.3 V, ss 0 C** takes 1117 us (P1, P2), over the 1000 us of the start-up rows, which the corners run at
   0.4-0.6 V only.
 - **The model** reads the detectors' lag at VSTO's present slope; the core's lag has memory, so the model's load
   switch closes 39 us early in the 50 pF hand-over. The agreement row is met regardless.

@@ -67,7 +67,7 @@ named, on the commit that met the failure, and from the sign-off runs named in t
   ss 0 C, 0.6 V printed i_na = -1 with its three holds at -3.0, -3.5 and -2.8 nA (psc then pushes charge into VSTO
   from the VIN side). Cause: the largest hold started from -1. Fix: it starts from -1e30; every sign-off figure of S4
   was positive, so none moved.
-- **A B source's expression took `{a + b}` without parentheses.** Symptom: the plot bench bench/plot/pump_iv.sp held
+- **A B source's expression took `{a + b}` without parentheses.** Symptom: the first plot bench of the pump curve (bench/plot/pump_iv.sp, since replaced by the model bench's pump holds) held
   VSTO at 1.5 V at every level and printed 34 nA at all 13 (tt 27 C). Cause: ngspice puts the value of `{s0 + 1 *
   np}` into a B source's expression as text, so `v(cnt) - {s0 + 1 * np}` read as `v(cnt) - s0 + np`. Fix: the
   parameters by name in parentheses, `(s0 + 1 * np)`. The benches' `time > {t1 + thold}` are safe: `>` binds looser
