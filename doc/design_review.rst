@@ -5,7 +5,7 @@ Each finding of the design review of the plan (narkick: design review of the pla
 repair of the review of the first landing (R1-R7, and R1-b, R8 and R9 found in this work), each finding of the model's work (M1-M3),
 each planted fault that moves a figure of the model (F1, F2), each finding of the plot runs (P1), the reading of the typical waveform (RT1), each crossing case (X1-X6,
 narkick: crossing runs), the findings of the review of the plan's stage 4 and 5 that the core's fourth design answers (PR4, PR5) and of the
-review of the third landing (R10-R12, R15), the fourth design's findings on its sign-off runs (R16, R17), and each finding of the fourth design's own reviewer (V1-V9), with the
+review of the third landing (R10-R12, R15), the fourth design's findings on its sign-off runs (R16, R17) and the hand-over's stall at D2 (R18), and each finding of the fourth design's own reviewer (V1-V9), with the
 failing case, its severity, the fix or the reason for none, and the bench, row or run that covers it with its latest
 result. Severity: **high** breaks a locked row or overstresses a device; **medium** makes a figure untrustworthy or
 hides a failure; **low** costs time or clarity. Results are from the sign-off run S8 (the README names it; S6 is the run of the fourth core before its start-up change) unless another run is named;
@@ -256,6 +256,11 @@ design changed what they cover, the fourth design's rows below say so.
      - high
      - open: a first cut (sink line at 2 I_B, 0.3 pF on VOK; branch vref-sag) removes it there but misses the drain row at ff and fs 70 C, 1.2 V strap; not merged (Design failures, core entry 43)
      - drain; S8: withheld at ss and sf 70 C, 0.9 V strap (pending); the other eight points 4.6-19.2 nA
+   * - R18
+     - At 0.3 V the 10 nF hand-over stalls at D2: the second stage draws up to 130 nA near a trip
+     - high
+     - open: a limited stage lagged more (core entry 45, branch stall-d2)
+     - none merged; the 10 nF figure withdrawn
    * - V1
      - Reviewer of the fourth design: power-up at 70 C, a detector tail biased before VREF stands fires DET1 on the way up
      - high

@@ -10,7 +10,9 @@ bench simulates it extracted. D2 - D1 is a ratio of devices in one comparison ag
 tap, and the reference's start-up now lets go at a bias level set by its own R (Design failures, core entry 44): all
 300 mismatch samples keep D2 at least 30 mV above D1 (51.9 mV the least; S6: 296, S5: 213). The locked rows are met
 at every corner but two: drain, withheld at ss and sf 70 C with the 0.9 V strap, where DET1 fires in the bench's
-holds after its fast power-up (core entry 43), and model_agreement, 26.7 % against 20 %. The project's own rows on
+holds after its fast power-up (core entry 43), and model_agreement, 26.7 % against 20 %. On the product's 10 nF the
+typical hand-over at the 1.2 V strap stalls at D2's trip, where the detectors' second stage draws more than the
+pump's surplus at 0.3 V (review finding R18, open); the model's 10 nF figure is withdrawn. The project's own rows on
 the detectors' lag (d1_lag, pass_late) and the peaks at 0.6 V are not met: they stand in signoff/pending with their
 reasons and attempts, and doc/datasheet.md lists them. Every figure below is from run
 **S8**: `.ci/run` (`make venv && make test`: `signoff run signoff/core.toml`, then `signoff run
@@ -61,7 +63,7 @@ the core alone, extracted. Ranges are over the runs that gave a figure; runs wit
 | drain: from VSTO below D1, 70 C (<= 40 nA) | sch | 4.63 / 8.51 nA (0.9 / 1.2 V strap) | 4.63-19.23 nA at 8 of 10 points; ss and sf 70 C, 0.9 V strap withheld (DET1 high in the holds) | - | pending |
 | input_power: 0.3 V, VSTO held at 1.0 V (<= 4 uW) | sch | 0.820 uW (141 nA into 1.0 V, f_ck 203 kHz) | - | - | met |
 | model_agreement (<= 20 %) | model and sch | 26.7 % (transistors 347.1 us, model 254.5 us) | - | - | pending (S5: 16.0 %) |
-| handover_10nf (stretch, <= 100 ms) | model | 75.9 ms | - | - | met (stretch) |
+| handover_10nf (stretch, <= 100 ms) | model | S8's 75.9 ms withdrawn: the model's drain stops at D1, and near D2 the detectors draw more than the pump's surplus at 0.3 V, so the typical 10 nF hand-over at the 1.2 V strap stalls at D2's trip (review finding R18) | - | - | withdrawn (stretch; signoff still prints the model's figure) |
 | startup_250mv (stretch, <= 1000 us) | sch | - | 160.7-293.1 us at tt, ss and sf 70 C; no start within 1.5 ms at the other 7 | - | stretch, not met |
 | pass_late (project, <= 100 mV) | sch | 128.1 mV | 270-801 mV, over at all 20 | - | pending (typical too) |
 | pwrup_ratio (project, <= 0.1) | ext | 0.074 (0 C), 0.058 (70 C) | 0.028-0.089 | - | met |
@@ -124,9 +126,13 @@ Pass-On Scheme", ISSCC 2011, paper 12.1: one storage capacitor instead of two).
 | core | rsel, dref, det1, det2 (spice/core/, hand-written SPICE, fourth design; hand calculation in doc/core.md). rsel: eight pfet_01v8_lvt diodes (W 1, L 8) in their own n-wells divide VSTO, with MIMs of C/2, C/3 and C/3 (less the tap's 30 fF of gate load) so that the ratio holds on ramps; one tap N5 = 3/8 VSTO (STRAP high, 1.2 V trips) or 3/6 VSTO (STRAP low: a PMOS with its gate on STRAP shorts the top two; STRAP drives one gate, so no level of it can crowbar, DR15). dref: a beta multiplier whose R is 20 long LVT PMOS in triode (I_B about 1.5 nA at tt, 0.9-3 nA over corners: a weaker temperature coefficient than an off-current, R10, R12), four flavour cells (Vgs of nfet_01v8 less Vgs of nfet_01v8_lvt, 82-93 mV each) that make VREF, VOK (the detectors' tails take their bias from the chain's last cell, so no detector can fire before VREF stands) and BV with a start-up inverter. det1/det2: N5 on a regular NMOS (MT, 20 units) against VREF on LVT NMOS (MR: 16 units in D1, 34 in D2), LVT PMOS mirror loads W 1 L 32, a third load unit switched for hysteresis, an inverter second stage and two output inverters: D2 - D1 = 8/3 n VT ln(34/16), a ratio in which corners, VREF and the divider cancel (R11); at the 0.9 V strap MSS opens 5 of D2's 20 MT units so the difference stays the same. |
 
 States: PUMPING (VSTO below D1) -> PASSED (DET1 high: pass switch closed, boost controller powered) ->
-READY (DET1 and DET2 high: load switch closed, ring halted). Below D2's falling trip the load switch opens
-and the ring restarts; below D1's falling trip, which lies under D2's, the pass switch reopens. There is no
-clocked logic, so there is no OpenROAD flow.
+READY (DET1 and DET2 high: load switch closed, ring halted). On a slow fall the load switch opens at D2's falling
+trip and the ring restarts, and the pass switch reopens at D1's falling trip, which lies under D2's. The detectors
+lag a fast fall as they lag a fast rise: with 50 pF and a 1 MOhm load VSTO falls at about V / (R_L C_STO), 24
+mV/us at 1.2 V, faster than they follow, so the switches open only once VSTO is under their falling trips, and their
+order on such a fall is not specified. Below D1, the switches' open state holds while the ring runs (psc keeps VPSC over VSTO); with
+the TEG cold the ring stops, VPSC falls under VSTO, and the switches can conduct below D1 (Ports and
+pin states of the narkick datasheet). There is no clocked logic, so there is no OpenROAD flow.
 
 ### The model
 

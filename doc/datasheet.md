@@ -33,10 +33,17 @@ TEG --10R-- VIN --> ring --CK,CKB--> pump ----> VSTO (C_STO) ---> core (D1, D2) 
 |---|---|---|---|---|
 | VIN | in | 0.25-0.6 V | TEG after its source resistance; supplies ring, buffers and pump | TEG's open-circuit voltage behind about 10 ohm |
 | VSTO | inout | 0-1.45 V | external storage capacitor C_STO; pump output; supply of core, psc and sw | C_STO to VSS |
-| VCTL | out | VSTO | boost controller's supply through the pass switch | open (PMOS in super cut-off) below D1; VSTO from D1 on |
-| VLOAD | out | VSTO | load through the load switch | open below D2; VSTO from D2 on, after VCTL |
+| VCTL | out | VSTO | boost controller's supply through the pass switch | open (PMOS in super cut-off) below D1 while the ring runs; VSTO from D1 on. With the TEG cold the ring stops, VPSC falls under VSTO and the switch can conduct below D1: probe runs T20 (below) read VCTL at 0.997 of VSTO at fs 70 C and 0.88-0.90 at ff 70 C |
+| VLOAD | out | VSTO | load through the load switch | open below D2 while the ring runs; VSTO from D2 on, after VCTL. With the TEG cold, as VCTL: T20 read VLOAD at 0.83-0.88 of VSTO at fs 70 C |
 | STRAP | in | VSS or VSTO | trip select | **tie to VSS (0.9 V trips) or to VSTO (1.2 V trips) only**; mid-rail levels are not supported (a crossing run at VSTO/2 drew 12 pA into STRAP and 2.2 nA from VSTO, doc/crossings.md X4, but no trip is specified there) |
 | VSS | - | 0 V | ground and substrate | |
+
+Probe runs T20 (outside CI, 2026-12-22): the whole IP of commit f51680c (the core as extracted by signoff sim of
+that commit, the other blocks schematic) with the TEG at 0 V, VSTO held 2 ms at 0.75 V (0.9 V strap) or 1.05 V
+(1.2 V strap), R_B 30 MOhm and R_L 1 MOhm on the switches: DET1 low at fs 70 C, ff 70 C and tt 27 C, where VCTL
+read 0.997 (fs 70 C), 0.88-0.90 (ff 70 C) and under 0.003 (tt 27 C) of VSTO, VLOAD 0.83-0.88 (fs 70 C), 0.06 (ff
+70 C) and under 0.0001 (tt 27 C); at ss 0 C, 0.9 V strap, both under 0.0001. A patch whose TEG cools with the
+capacitor part charged can thus feed the boost controller, and at fs the load, from under D1.
 
 ## Absolute maximum ratings
 
@@ -58,7 +65,7 @@ the detectors' lag lets VSTO run on past D2. Device by device, the next issue's 
 | VIN (TEG open-circuit voltage) | 0.3 V (0.4 V at every corner) | 0.3 V | 0.6 V | 0.25 V is a stretch row: starts at sf, ss and tt 70 C only |
 | Temperature | 0 C | 27 C | 70 C | |
 | Process | ss, sf, fs, ff | tt | | sky130A corners with matching resistor and capacitor corners |
-| C_STO | 50 pF | 10 nF | - | 50 pF on every transistor bench; 10 nF in the model |
+| C_STO | 50 pF | 10 nF | - | 50 pF on every transistor bench; on 10 nF the typical hand-over stalls at D2 (R18, open) |
 | C_B (boost controller's input capacitance) | - | - | 2 % of C_STO | the pass-on droop is C_B / (C_STO + C_B) (DR2) |
 | R_B (boost controller before it switches) | 30 MOhm | | | 40 nA at 1.2 V; the pump must exceed it plus the drains at D2 |
 | C_L (load capacitance) | - | - | 2 % of C_STO | |
@@ -91,12 +98,18 @@ Min/max are over the corners that each row names (processes tt, ss, ff, sf, fs a
 | Hold 30 mV under / over D1's 0.03 mV/us trip: DET1/VSTO | ext, S8 | | | under: 7.2e-6 at most, at all ten points; over: 1.00 at all ten | <= 0.1 / >= 0.9 |
 | Ring frequency, 0.3 V | sch, S8 | | 203 kHz | | |
 | Model against transistors, 50 pF hand-over, 1.2 V strap | model and sch, S8 | | 26.7 % (transistors 347.1 us, model 254.5 us) | | <= 20 % |
-| Hand-over of 10 nF, 0 V to the load closed, 1.2 V strap, 0.3 V | model, S8 | | 75.9 ms | | <= 100 ms (stretch) |
+| Hand-over of 10 nF, 0 V to the load closed, 1.2 V strap, 0.3 V | model, S8 | | withdrawn (S8's 75.9 ms): the typical 10 nF hand-over stalls at D2's trip (below) | | <= 100 ms (stretch) |
 
-The 10 nF figure is the model's alone: a transistor run of 70 ms is too long for CI. The model (model/narkick.sv,
-Verilator) takes every parameter from block runs at the same corner in the same sign-off run (narkick/extract.py). On
-the drawn core its hand-over runs fast (Design failures, model entries M4 and M5): the detectors' lag from constant
-ramps is larger than the transistors' lag in the hand-over, and the model closes the load sooner after the pass.
+The model's 10 nF figure is withdrawn. The model takes the IP's drain below D1 only, and near a trip the detectors'
+second stage, an inverter on the first stage's high-impedance node, conducts from VSTO while that node passes
+mid-rail: a probe deck of the core alone (schematic, tt 27 C, VSTO ramped at 0.05 mV/us, outside the repository)
+drew 76 nA over the last 2 mV before D1 and 130 nA before D2, against 10-15 nA 20 mV under. At 0.3 V, with the
+pass switch closed and R_B drawing 42 nA, that is more than the pump's surplus, so on 10 nF, where VSTO approaches
+D2 at some mV/ms, the typical hand-over at the 1.2 V strap stalls at D2's trip and the load switch does not close
+(review finding R18, open). The 50 pF benches pass, since there the detectors' lag carries VSTO past D2 before the
+pass switch closes. The model (model/narkick.sv, Verilator) takes every parameter from block runs at the same
+corner in the same sign-off run (narkick/extract.py); on the drawn core its 50 pF hand-over runs fast (Design
+failures, model entries M4 and M5).
 
 ## Curves
 
@@ -141,6 +154,9 @@ The core as drawn (layout/core.tcl; picture by layout/png.py), 6082 um2.
   power-up (the start-up's kick, then the sink line and the loads' gate trailing the bias: Design failures, core entry
   43); the other eight points 4.6-19.2 nA. A product whose storage rises fast to just under D1 and stops there can trip
   D1 early at these corners.
+- **The 10 nF hand-over at 0.3 V stalls at D2's trip** (typical, 1.2 V strap): near a trip the detectors' second
+  stage draws more than the pump's surplus (review finding R18, open; a fix is not yet fit to land: Design failures,
+  core entry 45 on branch stall-d2). The model's 10 nF figure is withdrawn.
 - **The model** runs the 50 pF hand-over 26.7 % fast (limit 20 %; S5: 16.0 %).
 - **Overshoot and device stress at the 0.4-0.6 V corners**: VSTO up to 2.23 V and VPSC up to 2.65 V (0.6 V), over the
   1.8 V rating; every cold-start corner point exceeds 1.45 V. The detectors lag VSTO's ramp: on a 50 mV/us ramp from

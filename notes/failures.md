@@ -223,7 +223,8 @@ runs or from exploratory decks under build/block/ring-proto and build/block/pump
     typical hand-over at the 1.2 V strap (handover_typ) did not: VSTO peaked at 1.283 V with R_B on and DET2 stayed
     low to 1.5 ms. Fix: RP 400 kOhm (70 um): that hand-over's deck closed the load at 396.4 us (350 kOhm: 387.8 us;
     VSTO 1.285-1.287 V at most: the margin over D2's trip with its lag at the ceiling is small), the cold start's at
-    771 us. The pump's current at 0.6 V grows with it (pump_limit).
+    771 us. The pump's current at 0.6 V grows with it (pump_limit). Read again (core entry 45): the stall at D2's
+    trip is the detectors' second stage taking the pump's surplus as VSTO nears D2, not the pump's ceiling alone.
 
 ## psc and sw
 
@@ -890,6 +891,52 @@ samples) and from `signoff sim ... det --schematic`, as named.
   DC level while the bias decays after the kick (doc/core.md, Start-up and headroom); d1_trip_12 at ss 0 C reads
   1.027 V on the schematic (1.025 V at 7073a12; the drawn core's tap sits lower, L12); the core's drain at ff
   70 C, 1.2 V strap, is over the 20 nA aim; nothing of this was run on the extracted core (no layout).
+
+### 45. The second stage takes the pump's surplus at D2, and the 10 nF hand-over stalls there (open; work on branch stall-d2)
+- Symptom: at tt 27 C, 0.3 V, 1.2 V strap, VSTO on 10 nF stopped 5 mV under D2's slow-ramp trip with the pass
+  switch closed (1.2212 V after 6 ms, still there at 16 ms); in the whole IP's cold start on 50 pF, 4 of 12
+  mismatch samples settled 3-18 mV under their own D2 and never closed the load (the issue's runs). On this core,
+  bench/handover10n.sp (branch stall-d2; a copy of its run with the count at 300, run by hand without signoff's
+  .spiceinit): released at D2 - 30 mV = 1.2042 V, VSTO 1.2143 V after 300
+  ring periods; with the bench's 3000 periods signoff sim ran past the bench's 30 minutes.
+- Cause: the second stage, an inverter on the high-impedance first-stage node Z, conducted from VSTO while Z
+  passed mid-rail on a slow approach. Probe deck of the core alone (schematic, tt 27 C, 0.05 mV/us; outside the
+  repository): the core's draw over the last 2 mV before each trip 76 nA (D1) and 130 nA (D2), 169 nA at D2's
+  peak, against 10-15 nA 20 mV under. At 0.3 V the pump's surplus at D2 after R_B is less, so VSTO stood with Z
+  mid-rail. Ring and pump entry 19 had read the same stall as the pump's ceiling.
+- Attempt 1 (branch stall-d2, commit 1a3990c): the second stage's pull-down runs through MNL, two W 2 L 4 tail units on VOK, so it carries at most I_B
+  (1 nA tt); Y falls in some 25 fF x 0.7 V / 1 nA = 18 us once Z is near VSTO. Same probe: 12.0 nA (D1) and 15.1
+  nA (D2) over the last 2 mV, flat to within 0.5 mV of each trip; both trips 15-17 mV higher (Z must now reach
+  VSTO less MP2A's threshold). MPV is regular-Vt: with an LVT MPV, BV's high level some 40 mV under VSTO at ff
+  70 C let MPV leak past I_B, Y stayed up and DET1 never rose (core_trip at ff: no value; probes at ff 70 C:
+  MNL at 4 units with the LVT MPV did not trip either; an LVT MPV at L 2 tripped at 1.264 V, the regular one at
+  1.262 V; the regular one kept).
+- Drawn: MNL in the detectors' small-device row (in the W 2 L 4 group it widened the core by 12 um).
+- With MNL alone (commit 1a3990c): signoff run signoff/core.toml SIGNOFF PASS; det (ten points, 300 extracted
+  samples) D1 0.807-0.917 V and 1.092-1.266 V, D2 - D1 66.2-92.2 mV, 50.9 mV the least sample; dethold as before;
+  the 12-sample cold start (row coldstart_mismatch, branch stall-d2) closed the load in every sample (738-975 us); the model bench's 10 nF hand-over at D2
+  closed in 3.83 ms. But the limit slowed the trips on fast ramps: probes of the core alone at 50 mV/us put D1 20
+  us later, and a sign-off run on a clean clone of 9ea4843 (S10, stopped after 19 of 42 hand-overs and 21 of 33
+  cold starts) gave VSTO up to 2.85 V in the hand-over at ss 0 C 0.6 V (S8: 2.23 V), 2.49 V in the cold start,
+  0.6 V runs of up to 1164 s (S8: 592 s) and a typical pass_late of 169.9 mV (S8: 128.1 mV).
+- Attempt 2 (commit c4491b2): MNK, MBR's copy on the K line (W 1 L 1 x 2, as the tails' MTK), in parallel with MNL: CBST's
+  C dV/dt adds to the limit on rising ramps (50 nA at 50 mV/us), 5 pA on the 10 nF hand-over. Probes at 10
+  mV/us: D1 85 us after VSTO passed 1.15 V (MNL alone 112 us, before MNL 108 us). Drawn beside MBR in the VREF
+  chain's row: 6246 um2.
+- With MNK (commit c4491b2), sign-off run S11 on a clean clone (stopped after all 21 cold starts and 16 of 42
+  hand-overs): core.toml SIGNOFF PASS; typical cold start 837.3 us, pass_late 171.0 mV; VSTO up to 2.35 V in the
+  cold starts (sf 0 C 0.6 V) and 2.83 V in the hand-overs (ss 0 C 0.6 V, 0.9 V strap; S8: 2.23 V); typical
+  hand-overs 415.1 us (0.9 V strap) and 367.9 us (1.2 V strap). Not yet fit to land: (1) at ff 0 C 0.4 V, 1.2 V
+  strap, the pass and load switches closed in the same step (t_pass = t_load = 124.4 us), so handover_corners
+  withholds t_load there, a row met in S8; (2) the hand-overs at tt 70 C 0.6 V (both straps) ran past the bench's
+  25 minutes (S8's longest hand-over 592 s), and the 0.6 V runs took 857-1251 s, so CI would not end in its 120
+  minutes. Cause of both: the second stage now switches only once Z is within MP2A's threshold of VSTO, which the
+  first stage's nA slew reaches later (some 40 mV more lag at 1.3 mV/us); MNK speeds only the second stage's own
+  fall. Next: a second stage that switches near mid-rail with both sides limited (a PB unit, I_B/2, over MP2A,
+  against MNL's I_B), so that the lag returns to the unlimited stage's while the crowbar stays at I_B/2.
+- Seen in det's samples with MNL alone and left: at ss 70 C, 0.9 V strap, sample 5 fired D1 at 0.619 V, 0.2 V
+  under its D2, at the end of the 0.6 V hold (the start-up's kick of entry 43; the draws differ from S8's, since
+  the netlist's device order sets them).
 
 ## Core layout
 
