@@ -102,7 +102,7 @@ Min/max are over the corners that each row names (processes tt, ss, ff, sf, fs a
 
 The model's 10 nF figure is withdrawn. The model takes the IP's drain below D1 only, and near a trip the detectors'
 second stage, an inverter on the first stage's high-impedance node, conducts from VSTO while that node passes
-mid-rail: a probe deck of the core alone (schematic, tt 27 C, VSTO ramped at 0.05 mV/us, outside the repository)
+mid-rail: probe run T19 of the core alone (schematic of f51680c, tt 27 C, VSTO ramped at 0.05 mV/us, outside CI)
 drew 76 nA over the last 2 mV before D1 and 130 nA before D2, against 10-15 nA 20 mV under. At 0.3 V, with the
 pass switch closed and R_B drawing 42 nA, that is more than the pump's surplus, so on 10 nF, where VSTO approaches
 D2 at some mV/ms, the typical hand-over at the 1.2 V strap stalls at D2's trip and the load switch does not close

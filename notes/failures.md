@@ -900,8 +900,8 @@ samples) and from `signoff sim ... det --schematic`, as named.
   .spiceinit): released at D2 - 30 mV = 1.2042 V, VSTO 1.2143 V after 300
   ring periods; with the bench's 3000 periods signoff sim ran past the bench's 30 minutes.
 - Cause: the second stage, an inverter on the high-impedance first-stage node Z, conducted from VSTO while Z
-  passed mid-rail on a slow approach. Probe deck of the core alone (schematic, tt 27 C, 0.05 mV/us; outside the
-  repository): the core's draw over the last 2 mV before each trip 76 nA (D1) and 130 nA (D2), 169 nA at D2's
+  passed mid-rail on a slow approach. Probe run T19 of the core alone (schematic, tt 27 C, 0.05 mV/us; outside
+  the repository): the core's draw over the last 2 mV before each trip 76 nA (D1) and 130 nA (D2), 169 nA at D2's
   peak, against 10-15 nA 20 mV under. At 0.3 V the pump's surplus at D2 after R_B is less, so VSTO stood with Z
   mid-rail. Ring and pump entry 19 had read the same stall as the pump's ceiling.
 - Attempt 1 (branch stall-d2, commit 1a3990c): the second stage's pull-down runs through MNL, two W 2 L 4 tail units on VOK, so it carries at most I_B
