@@ -257,10 +257,10 @@ design changed what they cover, the fourth design's rows below say so.
      - open: a first cut (sink line at 2 I_B, 0.3 pF on VOK; branch vref-sag) removes it there but misses the drain row at ff and fs 70 C, 1.2 V strap; not merged (Design failures, core entry 43)
      - drain; S8: withheld at ss and sf 70 C, 0.9 V strap (pending); the other eight points 4.6-19.2 nA
    * - R18
-     - At 0.3 V the 10 nF hand-over stalls at D2: the second stage draws up to 130 nA near a trip
+     - At 0.3 V the 10 nF hand-over stalls at D2: the second stage draws 130 nA over D2's last 2 mV
      - high
      - open: a limited stage lagged more (core entry 45, branch stall-d2)
-     - none merged; the 10 nF figure withdrawn
+     - probe run T19 (core alone, tt 27 C); no row on main; listed: handover_d2_stall
    * - V1
      - Reviewer of the fourth design: power-up at 70 C, a detector tail biased before VREF stands fires DET1 on the way up
      - high
