@@ -259,8 +259,8 @@ design changed what they cover, the fourth design's rows below say so.
    * - R18
      - At 0.3 V the 10 nF hand-over stalls at D2: the second stage draws 130 nA over D2's last 2 mV
      - high
-     - open: a limited stage lagged more (core entry 45, branch stall-d2)
-     - probe run T19 (core alone, tt 27 C); no row on main; listed: handover_d2_stall
+     - open: four limited second stages failed (core entry 45)
+     - probe run T19; listed: handover_d2_stall
    * - V1
      - Reviewer of the fourth design: power-up at 70 C, a detector tail biased before VREF stands fires DET1 on the way up
      - high

@@ -156,7 +156,7 @@ The core as drawn (layout/core.tcl; picture by layout/png.py), 6082 um2.
   D1 early at these corners.
 - **The 10 nF hand-over at 0.3 V stalls at D2's trip** (typical, 1.2 V strap): near a trip the detectors' second
   stage draws more than the pump's surplus (review finding R18, open; a fix is not yet fit to land: Design failures,
-  core entry 45 on branch stall-d2). The model's 10 nF figure is withdrawn.
+  core entry 45, four attempts on branches stall-d2 and stall-d3). The model's 10 nF figure is withdrawn.
 - **The model** runs the 50 pF hand-over 26.7 % fast (limit 20 %; S5: 16.0 %).
 - **Overshoot and device stress at the 0.4-0.6 V corners**: VSTO up to 2.23 V and VPSC up to 2.65 V (0.6 V), over the
   1.8 V rating; every cold-start corner point exceeds 1.45 V. The detectors lag VSTO's ramp: on a 50 mV/us ramp from

@@ -892,7 +892,7 @@ samples) and from `signoff sim ... det --schematic`, as named.
   1.027 V on the schematic (1.025 V at 7073a12; the drawn core's tap sits lower, L12); the core's drain at ff
   70 C, 1.2 V strap, is over the 20 nA aim; nothing of this was run on the extracted core (no layout).
 
-### 45. The second stage takes the pump's surplus at D2, and the 10 nF hand-over stalls there (open; work on branch stall-d2)
+### 45. The second stage takes the pump's surplus at D2; the 10 nF hand-over stalls there (open, four attempts)
 - Symptom: at tt 27 C, 0.3 V, 1.2 V strap, VSTO on 10 nF stopped 5 mV under D2's slow-ramp trip with the pass
   switch closed (1.2212 V after 6 ms, still there at 16 ms); in the whole IP's cold start on 50 pF, 4 of 12
   mismatch samples settled 3-18 mV under their own D2 and never closed the load (the issue's runs). On this core,
@@ -934,6 +934,61 @@ samples) and from `signoff sim ... det --schematic`, as named.
   first stage's nA slew reaches later (some 40 mV more lag at 1.3 mV/us); MNK speeds only the second stage's own
   fall. Next: a second stage that switches near mid-rail with both sides limited (a PB unit, I_B/2, over MP2A,
   against MNL's I_B), so that the lag returns to the unlimited stage's while the crowbar stays at I_B/2.
+- Attempt 3 (commit b644a3c, branch stall-d3, from main's S8 design without MNL or MNK): the pull-up limited instead
+  of the pull-down. MPL (pfet_01v8_lvt, gate on PB, W 0.42 L 2, two units: W/L 0.21 each, twice a PB unit's) stands
+  between VSTO and MP2A, so the stage carries at most what MPL does, and Y falls once MN2 sinks more than that: with Z
+  some 0.45 V over VSS, not within MP2A's threshold of VSTO as with MNL. The limit on the pull-up side alone is
+  enough, since only the crowbar through the transition must be bounded; MN2's current where Z sits low (S, 0.1-0.3 V)
+  is what MPL must exceed, which the L 2 of MN2 keeps small at 70 C. PB leaves dref as a port. Probe runs T21 (outside
+  CI, the core alone, schematic of b644a3c, by hand without signoff's .spiceinit, as T19): MPL carries 3.09 nA at tt
+  27 C, VSTO 1.2 V (a PB unit 0.60 nA); on the 0.05 mV/us ramp the core's draw is 12.3 nA (D1) and 16.1 nA (D2) at
+  most from 5 mV to 0.5 mV under each trip, 19.8 and 22.8 nA in the last 0.5 mV (T19 on S8's design: 91.7 and 154.6 nA
+  from 2 to 0.5 mV under), 36.8 and 67.6 nA at ff 70 C (S8's design 422 and 603 nA); the slow-ramp trips 8-10 mV lower
+  (D1 1.1265 V, D2 1.2082 V at tt); the lag after VSTO passes 1.15 V on a 10 mV/us ramp 75.1 us (D1) and 81.5 us (D2)
+  against 108.4 and 115.6 us on S8's design, 167 against 181 us at 50 mV/us. Drawn: MPL's two units beside MP2A in the
+  detectors' small-device row, its drain YP at the bottom beside MP2A's source; the core 6149 um2 (signoff run
+  signoff/core.toml on b644a3c: SIGNOFF PASS).
+- Tried on the way (T21): the same limit as four PB units (W 0.84 L 8) in the feed row gave 62 us of lag at 10 mV/us,
+  but widened the core by 14 um, and the gain came from their 54 um2 of gate on PB, not from the limit: one W 0.42 L 2
+  unit (1.5 nA; 72.8 us alone) with 54 um2 of PMOS gate hung on PB (eight W 0.84 L 8, drain and source on VSTO) gave
+  60.1 us. Not kept: more capacitance on PB changes the bias's behaviour on ramps, which entry 42 tuned.
+- With MPL at two units (commit 74abaed), sign-off run S13 (`.ci/run` on a clean clone, stopped in the drain bench
+  after 61 minutes): core.toml SIGNOFF PASS; typical cold start 738.7 us (pass_late 129.4 mV, VSTO 1.321 V); the 12
+  mismatch cold starts all closed (625.9-894.7 us); the 10 nF hand-over at D2 closed at the 0.9 V strap in 1.94 ms
+  (run A3, signoff sim of handover10n on b644a3c; its 1.2 V strap run began with DET2 high, a fault of the bench,
+  since ngspice's reset kept the D2 run's node voltages: the bench now forces VSTO up from 0 V, 8e480c9); typical
+  hand-overs 261.4 us (0.9 V strap) and 295.2 us (1.2 V strap); VSTO in the hand-overs up to 2.06 V (S8: 2.23 V), in
+  the cold starts up to 1.76 V (S8: 2.23 V). Not fit to land: at sf 70 C, 0.9 V strap, DET1 rose at 0.668 V
+  (d1_trip_09's window starts at 0.75 V), and 15 of 300 det samples put D2 less than 30 mV over D1 (-147 mV the least,
+  sf 70 C; seeds 11, 19 and 28 at several corners, 0 C among them). Cause (a by-hand run of S13's sf 70 C det deck
+  with the core's nodes saved): while VSTO climbs from 0.6 V the bias is starved (VSTO - PB 0.24 V at 0.67 V), MPL's
+  current falls with it, and MN2, its gate on Z at S (0.19-0.22 V at 70 C), out-leaks it: Y sagged from VSTO to 0.45 V
+  in 0.5 ms and under MI1's threshold at 0.668 V, with Z still low. The limit's margin over MN2's leak is what the
+  unlimited MP2A never needed.
+- Attempt 4 (commit e3fcd1a): MPL at four units, and MN2 as four W 0.42 L 2 in series (MN2-MN2D, as one L 8). Probes
+  T22 (outside CI): on S13's extracted sf 70 C det deck by hand, with MN2 and MPL changed in the netlist, DET1 rose at
+  0.8408 V (one L 2 and two units: 0.668 V; S8's design: 0.846 V), Y over 0.978 of VSTO up to 0.82 V (L 4: D1 0.805 V;
+  L 8 with two units: 0.831 V; two L 2 and eight units: 0.839 V); on the core's schematic at tt 27 C, the slow-ramp
+  trips 1.1334 and 1.2151 V (S8's design 1.1347 and 1.2180), the draw at most 15.6 nA (D1) and 19.4 nA (D2) from 2 to
+  0.5 mV under the trips, the lag at 10 mV/us 100.6 and 106.0 us (S8's 108.4 and 115.6). Drawn: the stack's inner
+  nodes YA and YC joined in m1 under the row, YB on a track over it (a first drawing with the stack's nodes on risers
+  broke m2 spacing, one with a bridge over the row shorted YB to the gates' stubs); the core 6754 um2,
+  signoff/core.toml SIGNOFF PASS.
+- With attempt 4 (runs A4, outside CI: signoff sim of single benches on clean clones of e3fcd1a): det's ten nominal
+  points all in their windows (D1 0.802-0.901 V and 1.086-1.234 V, D2 - D1 63.6-89.3 mV; sf 70 C 0.842 V), the typical
+  10 nF hand-over at D2 closed at the 0.9 V strap in 1.59 ms, the typical cold start 755.2 us (pass_late 142.4 mV, S8:
+  128.1 mV), drain at tt and ss 70 C as S8's (ss 70 C, 0.9 V strap: DET1 high in the hold, as S8). Not fit to land: in
+  det's 30 samples a point, seeds 5, 17 and 24 put D2 - D1 under 30 mV at every 0 C point (-37.0 to 4.3 mV; attempt
+  3's misses at 0 C were seeds 11, 19 and 28): in each, D1 and D2 both rise late at the 0.9 V strap, near 1.0-1.17 V.
+  A by-hand run of A4's ff 0 C sample 17: BV stands at only 0.51-0.65 V (0.57-0.63 of VSTO: the start-up comparator's
+  margin in that sample), so MNV barely conducts; with Z at VSTO MP2A is off as well, and Y falls over milliseconds
+  (0.922 V with VSTO at 0.95 V, 0.503 V at 1.03 V). S8's single MN2 with the unlimited MP2A passed these seeds (300 of
+  300 at or over 30 mV), though its D1 at the 0.9 V strap spreads with a sigma of 48-52 mV (pending: core_sigma_d1).
+- Where this leaves the fix: a limited second stage must hold Y against MN2's leak where the bias is starved (70 C,
+  VSTO under 0.85 V) and still pull Y down through a weakly driven MNV where BV stands low (0 C samples); one L 2 with
+  two MPL units failed the first, a stack of four with four units the second. Next: MPL at some 20 nA (about 13 I_B,
+  under the 40-50 nA of the pump's surplus at D2) with MN2 a single L 2 as in S8, and BV's high level made rail to
+  rail (a second inverter after the comparator), so that MNV is a switch in every sample.
 - Seen in det's samples with MNL alone and left: at ss 70 C, 0.9 V strap, sample 5 fired D1 at 0.619 V, 0.2 V
   under its D2, at the end of the 0.6 V hold (the start-up's kick of entry 43; the draws differ from S8's, since
   the netlist's device order sets them).
