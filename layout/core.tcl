@@ -47,6 +47,7 @@ set devices {
   MLO     pfet_01v8_lvt 2    4    1  VOK   LD    VSTO  VSTO
   DF      pfet_01v8_lvt 0.84 8    2  VSTO  VSTO  VSTO  VSTO
   MSUP    pfet_01v8_lvt 0.42 4    1  SU    BV    VSTO  VSTO
+  MBBP    pfet_01v8_lvt 0.42 4    1  BVB   SU    VSTO  VSTO
   NA      nfet_01v8_lvt 2    4    2  NB    NB    VSS   VSS
   NBM     nfet_01v8_lvt 2    4    2  PB    NB    VSS   VSS
   MNT     nfet_01v8_lvt 2    4    1  VOK   VOK   VSS   VSS
@@ -68,6 +69,7 @@ set devices {
   L4      nfet_01v8_lvt 1    1    2  LD    G4    VREF  VSS
   NBVL    nfet_01v8_lvt 0.42 0.5  1  BV    VSS   VSS   VSS
   MSUN    nfet_01v8_lvt 0.42 2    1  SU    BV    VSS   VSS
+  MBBN    nfet_01v8_lvt 0.42 2    1  BVB   SU    VSS   VSS
   MSU     nfet_01v8     0.42 8    1  PB    SU    VSS   VSS
   DN      nfet_01v8     1    1    2  VSS   VSS   VSS   VSS
   DW      nfet_01v8_lvt 2    4    2  VSS   VSS   VSS   VSS
@@ -92,10 +94,12 @@ foreach k {1 2} {
   MPH0_@  pfet_01v8_lvt 1    16   1  HZ_@  DT_@  MPH_@ VSTO
   MPH1_@  pfet_01v8_lvt 1    16   1  MPH_@ DT_@  VSTO  VSTO
   MHS_@   pfet_01v8     0.42 0.5  1  Z_@   Y_@   HZ_@  VSTO
-  MP2A_@  pfet_01v8_lvt 0.42 2    1  Y_@   Z_@   VSTO  VSTO
-  MN2_@   nfet_01v8     0.42 2    1  Y_@   Z_@   YN_@  VSS
-  MNV_@   nfet_01v8     0.42 0.5  1  YN_@  BV    VSS   VSS
-  MPV_@   pfet_01v8_lvt 0.42 0.5  1  Y_@   BV    VSTO  VSTO
+  MPL_@   pfet_01v8_lvt 2.52 2    2  YP_@  PB    VSTO  VSTO
+  MP2A_@  pfet_01v8_lvt 0.42 2    1  Y_@   Z_@   YP_@  VSTO
+  MN2A_@  nfet_01v8     0.42 2    1  Y_@   Z_@   YA_@  VSS
+  MN2B_@  nfet_01v8     0.42 2    1  YA_@  Z_@   YN_@  VSS
+  MNV_@   nfet_01v8     0.42 0.5  1  YN_@  BVB   VSS   VSS
+  MPV_@   pfet_01v8_lvt 0.42 0.5  1  Y_@   BVB   VSTO  VSTO
   MI1P_@  pfet_01v8     0.84 1    1  DET@  Y_@   VSTO  VSTO
   MI1N_@  nfet_01v8_lvt 1    0.5  1  DET@  Y_@   VSS   VSS
   MDL_@   nfet_01v8_lvt 1    1    2  DET@  VSS   VSS   VSS
@@ -167,9 +171,9 @@ set rchain {}; for {set i 0} {$i < 20} {incr i} { lappend rchain R$i }
 set w2l4  {DW NA NBM NBM NA MTAIL_1 MTAIL_2 MNT MTAIL_2 MTAIL_1 NXM NXD NXM NXD NXM DW}
 set sinks {NRD SK1 SK1 SK2 SK2 T SK3 SK3 SK4}
 # the detectors' small devices, det2's mirroring det1's about the row's centre, their small PMOS between them
-set detsmall_1 {MTK_1 MTK_1 MTKE_1 MTKE_1 MZL_1 MN2_1 MNV_1 MI1N_1 MDL_1 MDL_1}
-set detsmall_2 {MDL_2 MDL_2 MI1N_2 MNV_2 MN2_2 MZL_2 MTKE_2 MTKE_2 MTK_2 MTK_2 MSS_2}
-set pmos_small {MI1P_1 MPV_1 MP2A_1 MHS_1 MHS_2 MP2A_2 MPV_2 MI1P_2}
+set detsmall_1 {MTK_1 MTK_1 MTKE_1 MTKE_1 MZL_1 MN2A_1 MN2B_1 MNV_1 MI1N_1 MDL_1 MDL_1}
+set detsmall_2 {MDL_2 MDL_2 MI1N_2 MNV_2 MN2B_2 MN2A_2 MZL_2 MTKE_2 MTKE_2 MTK_2 MTK_2 MSS_2}
+set pmos_small {MI1P_1 MPV_1 MP2A_1 MPL_1 MPL_1 MHS_1 MHS_2 MPL_2 MPL_2 MP2A_2 MPV_2 MI1P_2}
 # (h) MIMs: name, row, x of capm's left edge, its height over the row's base. The divider's CT, CM, CL side by side
 # over band B (the R chain and the loads); CBST left and CX right over band A and the two rows above it, out of the
 # risers' middle lane; CDET over the detectors' small devices, its tail in the channel under them, where DET's pins
@@ -212,18 +216,22 @@ for {set i 0} {$i < 20} {incr i} { dict set top R$i [expr {$i % 2 ? "d" : "s"}] 
 # the output stages: DET at the bottom (to the channel under the row), away from Y's drains (MP2A, MN2) at the top;
 # MHS: HZ (which rises at power-up) at the top, Z at the bottom
 foreach k {1 2} { foreach n [list MI1P_$k MI1N_$k MDL_$k MHS_$k] { dict set top $n s } }
+# the second stages' inner nodes at the bottom, joined to their neighbour in the row: MPL's drain YP beside
+# MP2A's source, MN2B's drain YA beside MN2A's source
+foreach k {1 2} { foreach n [list MPL_$k MN2B_$k] { dict set top $n s } }
 # Nets joined inside their row only (no track): the R chain's nodes, MPO's halves' node, the divider's inner
 # nodes (chain jumps in m2 between neighbouring wells)
-set local {MPO_1 MPO_2 N1 N3 N4 N6 N7}
+set local {MPO_1 MPO_2 N1 N3 N4 N6 N7 YP_1 YP_2 YA_1 YA_2}
 for {set i 1} {$i < 20} {incr i} { lappend local R$i }
 # Turned groups: a gate bar (m2, across the row's middle) joins every unit's gate of one net; the net reaches its
 # track through a diode's join (PA, MLD, MPD0, NRD, NA, MNT, NXD) or through the gate stub of the units named here (down,
-# or up for those of gateup): R19 (the R chain's gates), MSW, MSUP and the detectors' small devices.
-set gatestub [concat R19 MSW MSUP $detsmall_1 $detsmall_2 $pmos_small]
+# or up for those of gateup): R19 (the R chain's gates), MSW, MSUP, MBBP and the detectors' small devices.
+set gatestub [concat R19 MSW MSUP MBBP $detsmall_1 $detsmall_2 $pmos_small]
 # Gate stubs that go up: in the detectors' row, every gate net that rises at power-up (Y, K, Z, STRAP, BV) leaves to
 # the channel over the row, so that the channel under it, where DET's pins and CDET's tail land, holds DET beside
 # sources and VOK only: DET's coupling to those nets lifted DET to 0.22-0.37 of VSTO at power-up (pwrup_ratio)
-set gateup {MI1P_1 MI1N_1 MI1P_2 MI1N_2 MHS_1 MHS_2 MTK_1 MTK_2 MN2_1 MN2_2 MP2A_1 MP2A_2 MSS_2 MNV_1 MNV_2 MPV_1 MPV_2}
+set gateup {MI1P_1 MI1N_1 MI1P_2 MI1N_2 MHS_1 MHS_2 MTK_1 MTK_2 MN2A_1 MN2A_2 MN2B_1 MN2B_2 MP2A_1 MP2A_2 MPL_1 MPL_2
+  MSS_2 MNV_1 MNV_2 MPV_1 MPV_2}
 # Pins that leave their unit, where not all: the VREF diodes' source and gate (their drain is the gate, joined);
 # none of the bottom dummy's (it joins VSS through the divider's chain)
 set exits {R1D {0 g} R2D {0 g} R3D {0 g} R4D {0 g}}
@@ -804,8 +812,8 @@ set vref DN; foreach cell $vref_cells { lassign $cell r l; lappend vref $r $l $l
 set vref [linsert $vref 9 T]                       ;# a p-tap between cells 2 and 3 (LU.2: 15 um)
 set rows [list \
   [list 270 [concat $divider || T $feed T] 0.35] \
-  [list 0 [concat T $vref T | T MBR MBR NBVL MSUN MSU T] 0.3] \
-  [list 270 [concat T $sinks T || T MSW MSUP T || T $w2l4 T] 0.35] \
+  [list 0 [concat T $vref T | T MBR MBR NBVL MSUN MBBN MSU T] 0.3] \
+  [list 270 [concat T $sinks T || T MSW MSUP MBBP T || T $w2l4 T] 0.35] \
   [list 270 [concat T $detsmall_1 T | T $pmos_small T | T $detsmall_2 T] 0.35] \
   [list 0 [cctaps [lindex $ccr 0]] 0.3] \
   [list 0 [cctaps [lindex $ccr 1]] 0.3] \

@@ -13,13 +13,19 @@
 * MZL (LVT W 4 L 1, gate on VSS): holds Z low while the tail is off (power-up).
 * Hysteresis: MPH, a third mirror unit, feeds Z through MHS while Y is low (DET high): D1 falls about 80 mV
 *   under its rising trip.
-* Second stage: an inverter on Z (MP2A LVT W 0.42 L 2, MN2 W 0.42 L 2: Z swings from S to VSTO, so Y needs
-*   no current reference; L 2 keeps MN2's current small where Z sits at S, 0.1-0.3 V, at 70 C). MNV opens its
-*   pull-down only once BV is high; MPV (LVT) holds Y at VSTO while BV is low; CY (10 fF) lifts Y with VSTO.
+* Second stage: an inverter on Z with a limited pull-up. MPL (LVT W 2.52 L 2 x 2, gate on dref's PB, where a
+*   W 0.84 L 8 unit carries I_B/2) passes at most 2 x 12 x I_B/2, some 12-18 nA at tt: near a trip Z crosses
+*   this stage's threshold slowly, and the stage may then draw only what the pump leaves at 0.3 V (R18: with an
+*   unlimited MP2A the core drew 130 nA over D2's last 2 mV, more than the pump's surplus after R_B, and the
+*   10 nF hand-over stood at D2). MP2A (LVT W 0.42 L 2) and MN2A/MN2B (W 0.42 L 2, two in series: L 4 holds
+*   their leak, with Z at S, 0.1-0.3 V at 70 C, under MPL's current while the bias is starved at low VSTO) switch
+*   it. MNV opens the pull-down only once BVB is high; MPV (LVT) holds Y at VSTO while BVB is low. BVB is dref's
+*   rail-to-rail copy of its bias comparator BV: BV itself stands at some 0.6 VSTO in some 0 C samples, where
+*   MNV then barely conducted. CY (10 fF) lifts Y with VSTO.
 * Output: MI1P/MI1N drive DET; MDL (LVT W 1 L 1 x 2, gate on VSS) and CDET (10 fF) hold DET low under 0.3 V,
 *   where the 50 mV/us power-up ramp couples through MI1P's drain (pwrup_ratio, R3).
 
-.subckt det1 VSTO VSS TAP VREF VOK K BV DET
+.subckt det1 VSTO VSS TAP VREF VOK K PB BVB DET
 XMT DT TAP S VSS sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=20 m=20
 XMR Z VREF S VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=16 m=16
 XMTAIL S VOK VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=2 m=2
@@ -35,10 +41,14 @@ XMPH0 HZ DT MPH1 VSTO sky130_fd_pr__pfet_01v8_lvt L=16 W=1 nf=1 ad=0.29 as=0.29 
 XMPH1 MPH1 DT VSTO VSTO sky130_fd_pr__pfet_01v8_lvt L=16 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 XMHS Z Y HZ VSTO sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
 * second stage
-XMP2A Y Z VSTO VSTO sky130_fd_pr__pfet_01v8_lvt L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
-XMN2 Y Z YN VSS sky130_fd_pr__nfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
-XMNV YN BV VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
-XMPV Y BV VSTO VSTO sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
+* MPL: the pull-up's limit, 2 x 12 PB units' W/L (W/L 1.26 against 0.105), some 12-18 nA at tt
+XMPL YP PB VSTO VSTO sky130_fd_pr__pfet_01v8_lvt L=2 W=2.52 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 nrd=0.1151 nrs=0.1151 sa=0 sb=0 sd=0 mult=2 m=2
+XMP2A Y Z YP VSTO sky130_fd_pr__pfet_01v8_lvt L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
+* MN2A, MN2B: W 0.42 L 2 in series (L 4): their leak with Z at S stays under MPL's current at 70 C
+XMN2A Y Z YA VSS sky130_fd_pr__nfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
+XMN2B YA Z YN VSS sky130_fd_pr__nfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
+XMNV YN BVB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
+XMPV Y BVB VSTO VSTO sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
 * CY: 2.24 x 2.24 um = 10 fF
 XCY VSTO Y sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1 m=1
 * output

@@ -7,7 +7,7 @@
 * not 8/3, so MSS opens 5 of MT's 20 units (MTS): K = 34/16 x 20/15 = 2.83, and D2 - D1 = 2 x n VT ln 2.83 =
 * 78 mV at 27 C again. Every other device, its size and reason are det1's (spice/core/det1.spice).
 
-.subckt det2 VSTO VSS TAP VREF VOK K BV STRAP DET
+.subckt det2 VSTO VSS TAP VREF VOK K PB BVB STRAP DET
 * MT: 15 units, and 5 more (MTS) through MSS while STRAP is high
 XMT DT TAP S VSS sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=15 m=15
 XMTS DT TAP SW VSS sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=5 m=5
@@ -27,10 +27,14 @@ XMPH0 HZ DT MPH1 VSTO sky130_fd_pr__pfet_01v8_lvt L=16 W=1 nf=1 ad=0.29 as=0.29 
 XMPH1 MPH1 DT VSTO VSTO sky130_fd_pr__pfet_01v8_lvt L=16 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 XMHS Z Y HZ VSTO sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
 * second stage
-XMP2A Y Z VSTO VSTO sky130_fd_pr__pfet_01v8_lvt L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
-XMN2 Y Z YN VSS sky130_fd_pr__nfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
-XMNV YN BV VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
-XMPV Y BV VSTO VSTO sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
+* MPL: the pull-up's limit, 2 x 12 PB units' W/L (W/L 1.26 against 0.105), some 12-18 nA at tt
+XMPL YP PB VSTO VSTO sky130_fd_pr__pfet_01v8_lvt L=2 W=2.52 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 nrd=0.1151 nrs=0.1151 sa=0 sb=0 sd=0 mult=2 m=2
+XMP2A Y Z YP VSTO sky130_fd_pr__pfet_01v8_lvt L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
+* MN2A, MN2B: W 0.42 L 2 in series (L 4): their leak with Z at S stays under MPL's current at 70 C
+XMN2A Y Z YA VSS sky130_fd_pr__nfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
+XMN2B YA Z YN VSS sky130_fd_pr__nfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
+XMNV YN BVB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
+XMPV Y BVB VSTO VSTO sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
 * CY: 2.24 x 2.24 um = 10 fF
 XCY VSTO Y sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1 m=1
 * output
