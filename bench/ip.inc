@@ -2,14 +2,15 @@
 * The deck gives Vteg (the TEG's open-circuit voltage, behind 10 ohm here), Vforce and the force control fctl (a source of that node), and .param strap.
 Rteg teg vin 10
 xdut vin 0 vsto vctl vload strap narkick
-* storage: the external 50 pF
-Csto vsto 0 50p
+* storage: the external 50 pF (csto; the 10 nF hand-over sets 10n with alterparam)
+.param csto=50p
+Csto vsto 0 {csto}
 * boost controller before it switches: 30 MOhm || 1 pF (40 nA at 1.2 V; C_B = 2 % of C_STO)
 Rb vctl 0 30Meg
-Cb vctl 0 1p
+Cb vctl 0 {0.02 * csto}
 * load: 1 MOhm || 1 pF (C_L = 2 % of C_STO)
 Rl vload 0 1Meg
-Cl vload 0 1p
+Cl vload 0 {0.02 * csto}
 * STRAP through 1 kOhm: strap = 1 ties it to VSTO (1.2 V trips), strap = 0 to VSS (0.9 V trips)
 Rsth strap vsto {1k + (1 - strap) * 1T}
 Rstl strap 0 {1k + strap * 1T}

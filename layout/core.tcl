@@ -123,9 +123,9 @@ set caps {
   CNB    6.12  VSTO  NB
   CBV    1.58  BV    VSS
   CY_1   2.24  VSTO  Y_1
-  CDET_1 2.24  DET1  VSS
+  CDET_1 2.6   DET1  VSS
   CY_2   2.24  VSTO  Y_2
-  CDET_2 2.24  DET2  VSS
+  CDET_2 2.6   DET2  VSS
 }
 foreach {n w t b} $caps { set CP($n) [list $w $t $b] }
 
