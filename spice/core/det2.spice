@@ -41,7 +41,7 @@ XCY VSTO Y sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1 m=1
 XMI1P DET Y VSTO VSTO sky130_fd_pr__pfet_01v8 L=1 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 m=1
 XMI1N DET Y VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 XMDL DET VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=2 m=2
-* CDET: 2.6 x 2.6 um = 13.5 fF (10 fF before the fifth design's layout, where DET2's wiring took 0.75 fF to VSTO
-* against 0.50 fF and DET2 reached 0.103 of VSTO at power-up, ff 0 C, extracted; 13.5 fF: 0.087)
+* CDET: 2.6 x 2.6 um = 13.5 fF. At 10 fF, once the row was redrawn for MPL and MN2A/MN2B, DET2's wiring took 0.75 fF
+* to VSTO (0.50 fF before) and DET2 reached 0.103 of VSTO at power-up (ff 0 C, extracted; dethold); 13.5 fF: 0.087
 XCDET DET VSS sky130_fd_pr__cap_mim_m3_1 W=2.6 L=2.6 MF=1 m=1
 .ends det2
