@@ -156,7 +156,8 @@ The budget: the core may add at most some 40 nA over its idle draw near a trip. 
 on PB) limits the pull-up: a PB unit (W 0.84 L 8, W/L 0.105) carries I_B/2, so MPL's W/L of 2 x 1.26 carries
 2 x 12 x I_B/2 = 12 I_B, some 12 nA at tt in weak inversion, and the stage can take no more. Y then falls once
 the pull-down sinks more than MPL passes: with Z near 0.5 V rather than within MP2A's threshold of VSTO, so the
-trip moves by mV only. Y's fall: 25 fF x 0.7 V / 12 nA = 1.5 us, short against the first stage's 15 us.
+trip moves by mV only. Y's rise through MPL once Z falls again: 25 fF x 0.7 V / 12 nA = 1.5 us, short against the
+first stage's 15 us.
 
 The limit's margins, each met in a failed attempt first (core entry 45): MN2's leak with Z at S (0.1-0.3 V at
 70 C) must stay under MPL's current while the bias, and with it MPL, is starved at low VSTO; MN2 is therefore two
