@@ -94,10 +94,10 @@ foreach k {1 2} {
   MPH0_@  pfet_01v8_lvt 1    16   1  HZ_@  DT_@  MPH_@ VSTO
   MPH1_@  pfet_01v8_lvt 1    16   1  MPH_@ DT_@  VSTO  VSTO
   MHS_@   pfet_01v8     0.42 0.5  1  Z_@   Y_@   HZ_@  VSTO
-  MPL_@   pfet_01v8_lvt 2.52 2    2  YP_@  PB    VSTO  VSTO
-  MP2A_@  pfet_01v8_lvt 0.42 2    1  Y_@   Z_@   YP_@  VSTO
-  MN2A_@  nfet_01v8     0.42 2    1  Y_@   Z_@   YA_@  VSS
-  MN2B_@  nfet_01v8     0.42 2    1  YA_@  Z_@   YN_@  VSS
+  MP2A_@  pfet_01v8_lvt 0.42 8    1  Y_@   Z_@   YP_@  VSTO
+  MP2B_@  pfet_01v8_lvt 0.42 8    1  YP_@  Z_@   VSTO  VSTO
+  MN2A_@  nfet_01v8     0.42 8    1  Y_@   Z_@   YA_@  VSS
+  MN2B_@  nfet_01v8     0.42 8    1  YA_@  Z_@   YN_@  VSS
   MNV_@   nfet_01v8     0.42 0.5  1  YN_@  BVB   VSS   VSS
   MPV_@   pfet_01v8_lvt 0.42 0.5  1  Y_@   BVB   VSTO  VSTO
   MI1P_@  pfet_01v8     0.84 1    1  DET@  Y_@   VSTO  VSTO
@@ -173,7 +173,7 @@ set sinks {NRD SK1 SK1 SK2 SK2 T SK3 SK3 SK4}
 # the detectors' small devices, det2's mirroring det1's about the row's centre, their small PMOS between them
 set detsmall_1 {MTK_1 MTK_1 MTKE_1 MTKE_1 MZL_1 MN2A_1 MN2B_1 MNV_1 MI1N_1 MDL_1 MDL_1}
 set detsmall_2 {MDL_2 MDL_2 MI1N_2 MNV_2 MN2B_2 MN2A_2 MZL_2 MTKE_2 MTKE_2 MTK_2 MTK_2 MSS_2}
-set pmos_small {MI1P_1 MPV_1 MP2A_1 MPL_1 MPL_1 MHS_1 MHS_2 MPL_2 MPL_2 MP2A_2 MPV_2 MI1P_2}
+set pmos_small {MI1P_1 MPV_1 MP2A_1 MP2B_1 MHS_1 MHS_2 MP2B_2 MP2A_2 MPV_2 MI1P_2}
 # (h) MIMs: name, row, x of capm's left edge, its height over the row's base. The divider's CT, CM, CL side by side
 # over band B (the R chain and the loads); CBST left and CX right over band A and the two rows above it, out of the
 # risers' middle lane; CDET over the detectors' small devices, its tail in the channel under them, where DET's pins
@@ -216,9 +216,9 @@ for {set i 0} {$i < 20} {incr i} { dict set top R$i [expr {$i % 2 ? "d" : "s"}] 
 # the output stages: DET at the bottom (to the channel under the row), away from Y's drains (MP2A, MN2) at the top;
 # MHS: HZ (which rises at power-up) at the top, Z at the bottom
 foreach k {1 2} { foreach n [list MI1P_$k MI1N_$k MDL_$k MHS_$k] { dict set top $n s } }
-# the second stages' inner nodes at the bottom, joined to their neighbour in the row: MPL's drain YP beside
+# the second stages' inner nodes at the bottom, joined to their neighbour in the row: MP2B's drain YP beside
 # MP2A's source, MN2B's drain YA beside MN2A's source
-foreach k {1 2} { foreach n [list MPL_$k MN2B_$k] { dict set top $n s } }
+foreach k {1 2} { foreach n [list MP2B_$k MN2B_$k] { dict set top $n s } }
 # Nets joined inside their row only (no track): the R chain's nodes, MPO's halves' node, the divider's inner
 # nodes (chain jumps in m2 between neighbouring wells)
 set local {MPO_1 MPO_2 N1 N3 N4 N6 N7 YP_1 YP_2 YA_1 YA_2}
@@ -230,7 +230,7 @@ set gatestub [concat R19 MSW MSUP MBBP $detsmall_1 $detsmall_2 $pmos_small]
 # Gate stubs that go up: in the detectors' row, every gate net that rises at power-up (Y, K, Z, STRAP, BV) leaves to
 # the channel over the row, so that the channel under it, where DET's pins and CDET's tail land, holds DET beside
 # sources and VOK only: DET's coupling to those nets lifted DET to 0.22-0.37 of VSTO at power-up (pwrup_ratio)
-set gateup {MI1P_1 MI1N_1 MI1P_2 MI1N_2 MHS_1 MHS_2 MTK_1 MTK_2 MN2A_1 MN2A_2 MN2B_1 MN2B_2 MP2A_1 MP2A_2 MPL_1 MPL_2
+set gateup {MI1P_1 MI1N_1 MI1P_2 MI1N_2 MHS_1 MHS_2 MTK_1 MTK_2 MN2A_1 MN2A_2 MN2B_1 MN2B_2 MP2A_1 MP2A_2 MP2B_1 MP2B_2
   MSS_2 MNV_1 MNV_2 MPV_1 MPV_2}
 # Pins that leave their unit, where not all: the VREF diodes' source and gate (their drain is the gate, joined);
 # none of the bottom dummy's (it joins VSS through the divider's chain)

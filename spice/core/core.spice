@@ -5,7 +5,7 @@
 
 .subckt core VSTO VSS STRAP DET1 DET2
 x1 VSTO VSS STRAP N5 rsel
-x4 VSTO VSS VREF VOK K PB BVB dref
-x2 VSTO VSS N5 VREF VOK K PB BVB DET1 det1
-x3 VSTO VSS N5 VREF VOK K PB BVB STRAP DET2 det2
+x4 VSTO VSS VREF VOK K BVB dref
+x2 VSTO VSS N5 VREF VOK K BVB DET1 det1
+x3 VSTO VSS N5 VREF VOK K BVB STRAP DET2 det2
 .ends core

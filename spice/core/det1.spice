@@ -13,19 +13,19 @@
 * MZL (LVT W 4 L 1, gate on VSS): holds Z low while the tail is off (power-up).
 * Hysteresis: MPH, a third mirror unit, feeds Z through MHS while Y is low (DET high): D1 falls about 80 mV
 *   under its rising trip.
-* Second stage: an inverter on Z with a limited pull-up. MPL (LVT W 2.52 L 2 x 2, gate on dref's PB, where a
-*   W 0.84 L 8 unit carries I_B/2) passes at most 2 x 12 x I_B/2, some 12-18 nA at tt: near a trip Z crosses
-*   this stage's threshold slowly, and the stage may then draw only what the pump leaves at 0.3 V (R18: with an
-*   unlimited MP2A the core drew 130 nA over D2's last 2 mV, more than the pump's surplus after R_B, and the
-*   10 nF hand-over stood at D2). MP2A (LVT W 0.42 L 2) and MN2A/MN2B (W 0.42 L 2, two in series: L 4 holds
-*   their leak, with Z at S, 0.1-0.3 V at 70 C, under MPL's current while the bias is starved at low VSTO) switch
-*   it. MNV opens the pull-down only once BVB is high; MPV (LVT) holds Y at VSTO while BVB is low. BVB is dref's
-*   rail-to-rail copy of its bias comparator BV: BV itself stands at some 0.6 VSTO in some 0 C samples, where
-*   MNV then barely conducted. CY (10 fF) lifts Y with VSTO.
+* Second stage: an inverter on Z (MP2A/MP2B LVT, MN2A/MN2B, each side W 0.42 L 16 as two L 8 in series: Z swings
+*   from S to VSTO, so Y needs no current reference). Near a trip on a slow ramp Z crosses this stage's threshold
+*   slowly, and the stage then conducts from VSTO; at 0.3 V it may take only what the pump leaves after R_B. With
+*   L 2 on each side the core drew 172 nA at D2 (R18: the 10 nF hand-over stood there); L 16 cuts that current 8
+*   times and keeps the threshold near mid-rail, where a current-limited pull-up put it at MN2's threshold (0.5 V)
+*   and let DET1 fire on a half-decided Z and chatter at sf 0 C (Design failures, core entry 45). L 16 on N also
+*   holds MN2's leak, with Z at S (0.1-0.3 V at 70 C), far under MP2A's pull-up. MNV opens the pull-down only once
+*   BVB is high; MPV (LVT) holds Y at VSTO while BVB is low. BVB is dref's rail-to-rail copy of its bias
+*   comparator BV, which stands at some 0.6 VSTO in some 0 C samples. CY (10 fF) lifts Y with VSTO.
 * Output: MI1P/MI1N drive DET; MDL (LVT W 1 L 1 x 2, gate on VSS) and CDET (13.5 fF) hold DET low under 0.3 V,
 *   where the 50 mV/us power-up ramp couples through MI1P's drain (pwrup_ratio, R3).
 
-.subckt det1 VSTO VSS TAP VREF VOK K PB BVB DET
+.subckt det1 VSTO VSS TAP VREF VOK K BVB DET
 XMT DT TAP S VSS sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=20 m=20
 XMR Z VREF S VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=16 m=16
 XMTAIL S VOK VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=2 m=2
@@ -41,12 +41,13 @@ XMPH0 HZ DT MPH1 VSTO sky130_fd_pr__pfet_01v8_lvt L=16 W=1 nf=1 ad=0.29 as=0.29 
 XMPH1 MPH1 DT VSTO VSTO sky130_fd_pr__pfet_01v8_lvt L=16 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 XMHS Z Y HZ VSTO sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
 * second stage
-* MPL: the pull-up's limit, 2 x 12 PB units' W/L (W/L 1.26 against 0.105), some 12-18 nA at tt
-XMPL YP PB VSTO VSTO sky130_fd_pr__pfet_01v8_lvt L=2 W=2.52 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 nrd=0.1151 nrs=0.1151 sa=0 sb=0 sd=0 mult=2 m=2
-XMP2A Y Z YP VSTO sky130_fd_pr__pfet_01v8_lvt L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
-* MN2A, MN2B: W 0.42 L 2 in series (L 4): their leak with Z at S stays under MPL's current at 70 C
-XMN2A Y Z YA VSS sky130_fd_pr__nfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
-XMN2B YA Z YN VSS sky130_fd_pr__nfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
+* MP2A: W 0.42 L 16 (two L 8 in series) and MN2A/MN2B: W 0.42 L 8 each (L 16): S8's inverter (L 2 both sides),
+* 8 times longer on each side, so that its threshold on Z stays near mid-rail and its crowbar current at that
+* threshold falls some 8 times: the core's peak draw 31 nA before D2 at tt 27 C (172 nA with L 2), probe run T25
+XMP2A Y Z YP VSTO sky130_fd_pr__pfet_01v8_lvt L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
+XMP2B YP Z VSTO VSTO sky130_fd_pr__pfet_01v8_lvt L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
+XMN2A Y Z YA VSS sky130_fd_pr__nfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
+XMN2B YA Z YN VSS sky130_fd_pr__nfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
 XMNV YN BVB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
 XMPV Y BVB VSTO VSTO sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
 * CY: 2.24 x 2.24 um = 10 fF
@@ -55,7 +56,8 @@ XCY VSTO Y sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1 m=1
 XMI1P DET Y VSTO VSTO sky130_fd_pr__pfet_01v8 L=1 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 m=1
 XMI1N DET Y VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 XMDL DET VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=2 m=2
-* CDET: 2.6 x 2.6 um = 13.5 fF. At 10 fF, once the row was redrawn for MPL and MN2A/MN2B, DET2's wiring took 0.75 fF
-* to VSTO (0.50 fF before) and DET2 reached 0.103 of VSTO at power-up (ff 0 C, extracted; dethold); 13.5 fF: 0.087
+* CDET: 2.6 x 2.6 um = 13.5 fF. At 10 fF, once the row was redrawn for the second stage's stacks, DET2's wiring
+* took 0.75 fF to VSTO (0.50 fF before) and DET2 reached 0.103 of VSTO at power-up (ff 0 C, extracted; dethold);
+* 13.5 fF: 0.087
 XCDET DET VSS sky130_fd_pr__cap_mim_m3_1 W=2.6 L=2.6 MF=1 m=1
 .ends det1

@@ -7,7 +7,7 @@
 * not 8/3, so MSS opens 5 of MT's 20 units (MTS): K = 34/16 x 20/15 = 2.83, and D2 - D1 = 2 x n VT ln 2.83 =
 * 78 mV at 27 C again. Every other device, its size and reason are det1's (spice/core/det1.spice).
 
-.subckt det2 VSTO VSS TAP VREF VOK K PB BVB STRAP DET
+.subckt det2 VSTO VSS TAP VREF VOK K BVB STRAP DET
 * MT: 15 units, and 5 more (MTS) through MSS while STRAP is high
 XMT DT TAP S VSS sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=15 m=15
 XMTS DT TAP SW VSS sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=5 m=5
@@ -27,12 +27,13 @@ XMPH0 HZ DT MPH1 VSTO sky130_fd_pr__pfet_01v8_lvt L=16 W=1 nf=1 ad=0.29 as=0.29 
 XMPH1 MPH1 DT VSTO VSTO sky130_fd_pr__pfet_01v8_lvt L=16 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 XMHS Z Y HZ VSTO sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
 * second stage
-* MPL: the pull-up's limit, 2 x 12 PB units' W/L (W/L 1.26 against 0.105), some 12-18 nA at tt
-XMPL YP PB VSTO VSTO sky130_fd_pr__pfet_01v8_lvt L=2 W=2.52 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 nrd=0.1151 nrs=0.1151 sa=0 sb=0 sd=0 mult=2 m=2
-XMP2A Y Z YP VSTO sky130_fd_pr__pfet_01v8_lvt L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
-* MN2A, MN2B: W 0.42 L 2 in series (L 4): their leak with Z at S stays under MPL's current at 70 C
-XMN2A Y Z YA VSS sky130_fd_pr__nfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
-XMN2B YA Z YN VSS sky130_fd_pr__nfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
+* MP2A: W 0.42 L 16 (two L 8 in series) and MN2A/MN2B: W 0.42 L 8 each (L 16): S8's inverter (L 2 both sides),
+* 8 times longer on each side, so that its threshold on Z stays near mid-rail and its crowbar current at that
+* threshold falls some 8 times: the core's peak draw 31 nA before D2 at tt 27 C (172 nA with L 2), probe run T25
+XMP2A Y Z YP VSTO sky130_fd_pr__pfet_01v8_lvt L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
+XMP2B YP Z VSTO VSTO sky130_fd_pr__pfet_01v8_lvt L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
+XMN2A Y Z YA VSS sky130_fd_pr__nfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
+XMN2B YA Z YN VSS sky130_fd_pr__nfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
 XMNV YN BVB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
 XMPV Y BVB VSTO VSTO sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
 * CY: 2.24 x 2.24 um = 10 fF
@@ -41,7 +42,8 @@ XCY VSTO Y sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1 m=1
 XMI1P DET Y VSTO VSTO sky130_fd_pr__pfet_01v8 L=1 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 m=1
 XMI1N DET Y VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 XMDL DET VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=2 m=2
-* CDET: 2.6 x 2.6 um = 13.5 fF. At 10 fF, once the row was redrawn for MPL and MN2A/MN2B, DET2's wiring took 0.75 fF
-* to VSTO (0.50 fF before) and DET2 reached 0.103 of VSTO at power-up (ff 0 C, extracted; dethold); 13.5 fF: 0.087
+* CDET: 2.6 x 2.6 um = 13.5 fF. At 10 fF, once the row was redrawn for the second stage's stacks, DET2's wiring
+* took 0.75 fF to VSTO (0.50 fF before) and DET2 reached 0.103 of VSTO at power-up (ff 0 C, extracted; dethold);
+* 13.5 fF: 0.087
 XCDET DET VSS sky130_fd_pr__cap_mim_m3_1 W=2.6 L=2.6 MF=1 m=1
 .ends det2

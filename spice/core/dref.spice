@@ -21,23 +21,23 @@
 * at 0.65 V, sf 0 C, so the path needs 0.30 + 0.10 + 0.29 = 0.69 V (0.65 V at ss 0 C) where it needed 0.76 V;
 * L = 4 keeps MLO's off-current, which lifts VOK before L4 conducts, under the pwrup rows' reach at 70 C.
 * Start-up: while BV is low, SU (inverter) pulls PB down through MSU, and BVB (SU inverted again, rail to rail)
-* holds the detectors' second stages (det1, det2); PB also sets their pull-up limit (MPL). BV is a bias-level
-* comparator: PBV (2 PB units, source on VSTO) pulls it up against NXM, a 3:2 copy of PXC (2 PB units, gate on PB,
-* source on X below R's drop). At low current R drops nothing and PXC carries what PBV carries, so NXM (1.5 times
-* that) holds BV low; at the working point R drops n VT ln 2 and PXC carries half of PBV's current, NXM 0.75 of it,
-* and BV is high. BV rises where e^(-drop / n VT) = 2/3, that is where PBK's current is 0.58 of I_B at that VSTO,
-* corner and temperature (R sets both). The former BV, two PB units against an LVT off-current (pA at 0 C), let the
-* start-up go at pA: at sf 0 C the bias then grew over some 10 ms (C n VT / I with 1 pF and 10 pA) and came up only
-* at VSTO 0.70-0.80 V on det's 0.03 mV/us ramp, VREF overshooting to 0.37-0.51 V (Design failures, core entry 44).
-* Margins: ln 1.5 = 0.41 at low current, ln(1/0.75) = 0.29 at the working point, against sigma about 0.14 for two
-* PB units against two (A_VT 10.9 mV um, 4.2 mV a unit, / n VT); a sample that keeps SU on holds the bias higher,
-* where PXC falls further behind, so that BV still rises. NBVL's off-current keeps BV defined with no bias at all.
+* holds the detectors' second stages (det1, det2). BV is a bias-level comparator: PBV (2 PB units, source on VSTO)
+* pulls it up against NXM, a 3:2 copy of PXC (2 PB units, gate on PB, source on X below R's drop). At low current R
+* drops nothing and PXC carries what PBV carries, so NXM (1.5 times that) holds BV low; at the working point R
+* drops n VT ln 2 and PXC carries half of PBV's current, NXM 0.75 of it, and BV is high. BV rises where e^(-drop /
+* n VT) = 2/3, that is where PBK's current is 0.58 of I_B at that VSTO, corner and temperature (R sets both). The
+* former BV, two PB units against an LVT off-current (pA at 0 C), let the start-up go at pA: at sf 0 C the bias
+* then grew over some 10 ms (C n VT / I with 1 pF and 10 pA) and came up only at VSTO 0.70-0.80 V on det's 0.03
+* mV/us ramp, VREF overshooting to 0.37-0.51 V (Design failures, core entry 44). Margins: ln 1.5 = 0.41 at low
+* current, ln(1/0.75) = 0.29 at the working point, against sigma about 0.14 for two PB units against two (A_VT 10.9
+* mV um, 4.2 mV a unit, / n VT); a sample that keeps SU on holds the bias higher, where PXC falls further behind,
+* so that BV still rises. NBVL's off-current keeps BV defined with no bias at all.
 * Ramps: CNB (75 fF) injects C dV/dt into NA, so every branch rises alike (1.1 nA at 15 mV/us); CBST (1 pF)
 * into MBR makes K, which adds C dV/dt to each detector's tail (det1, det2). CX (0.17 pF) gives an eighth of R's
 * channel charge on ramps (1.4 pF of gate area), so that VREF stays near its level while VSTO rises (V5); more
 * made the bias dip after fast ramps (Design failures, core entry 42).
 
-.subckt dref VSTO VSS VREF VOK K PB BVB
+.subckt dref VSTO VSS VREF VOK K BVB
 * ---- beta multiplier
 XPA PB PB VSTO VSTO sky130_fd_pr__pfet_01v8_lvt L=8 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=2 m=2
 * PBK: K = 2 (4 units against PA's 2)
