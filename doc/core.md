@@ -145,25 +145,24 @@ strap), D2's above D1's, the hysteresis 60-109 mV.
 ## Second stage: the draw near a trip (R18)
 
 Near a trip on a slow ramp the first-stage node Z passes the second stage's threshold slowly, and an inverter there
-conducts from VSTO for as long as Z stays in its transition. With an unlimited MP2A (W 0.42 L 2 LVT) the core drew
-107 nA at its peak before D1 and 172 nA before D2 (probe run T24: DC sweeps of VSTO over 1.05-1.25 V in 0.1 mV
-steps on the core's schematic, tt 27 C, 1.2 V strap; outside the repository), against 10-13 nA 20 mV under each
-trip. At 0.3 V the pump's surplus at D2 after R_B is smaller: some 109 nA into VSTO at 1.26 V, of which R_B takes
-42 nA through the closed pass switch, so VSTO stood at D2 with Z mid-rail (the issue's runs; Design failures, core
-entry 45).
+conducts from VSTO for as long as Z stays in its transition. With W 0.42 L 2 on each side (MP2A LVT, MN2) the core
+drew 107 nA at its peak before D1 and 172 nA before D2 (probe run T24: DC sweeps of VSTO over 1.05-1.36 V in
+0.1 mV steps on the core's schematic, tt 27 C, 1.2 V strap; outside the repository), against 10-13 nA 20 mV under
+each trip. At 0.3 V the pump's surplus at D2 after R_B is smaller: some 109 nA into VSTO at 1.26 V, of which R_B
+takes 42 nA through the closed pass switch, so VSTO stood at D2 with Z mid-rail (the issue's runs; Design failures,
+core entry 45). The budget: the core may add at most some 40 nA over its idle draw near a trip.
 
-The budget: the core may add at most some 40 nA over its idle draw near a trip. MPL (two pfet_01v8_lvt W 2.52 L 2
-on PB) limits the pull-up: a PB unit (W 0.84 L 8, W/L 0.105) carries I_B/2, so MPL's W/L of 2 x 1.26 carries
-2 x 12 x I_B/2 = 12 I_B, some 12 nA at tt in weak inversion, and the stage can take no more. Y then falls once
-the pull-down sinks more than MPL passes: with Z near 0.5 V rather than within MP2A's threshold of VSTO, so the
-trip moves by mV only. Y's rise through MPL once Z falls again: 25 fF x 0.7 V / 12 nA = 1.5 us, short against the
-first stage's 15 us.
+An inverter's threshold is set by the ratio of its two sides and its crowbar current by their strength, so each
+side is now W 0.42 L 16 (two L 8 in series): the ratio of S8's stage, a strength 8 times less. T25 (as T24, this
+design): the core's peak draw 22.1 nA before D1 and 31.4 nA before D2 at tt 27 C (100.9 nA at ff 70 C, 586 nA
+with L 2), the DC trips 1.145 V and 1.224 V (L 2: 1.146 V and 1.224 V). The cost is Z's load: 13.4 um2 of gate
+(some 110 fF) against 2.5 um2, so the first stage's slew on a decided Z falls some 3 times and the lag grows (the
+typical 50 pF hand-over closes later; README, results).
 
-The limit's margins, each met in a failed attempt first (core entry 45): MN2's leak with Z at S (0.1-0.3 V at
-70 C) must stay under MPL's current while the bias, and with it MPL, is starved at low VSTO; MN2 is therefore two
-W 0.42 L 2 in series (L 4). And MNV must conduct fully in every sample once the bias stands: BV, the start-up
-comparator's output, stands at only 0.57-0.63 of VSTO in some 0 C samples, so MNV and MPV take BVB, dref's
-inverter after SU (MBBP, MBBN; the sizes of MSUP and MSUN), which swings rail to rail.
+Limiting the current instead (attempt 5: MPL, an LVT PMOS on PB over MP2A, some 12 nA) moved the threshold to where
+MN2 carries MPL's current, Z near 0.5 V: in weak inversion a threshold moves only n VT ln k for k times the
+current, so no size of the limit puts it back near mid-rail. DET1 then fired on a half-decided Z while the bias
+and VREF still followed a fast ramp, and chattered (sf 0 C, 0.9 V strap; core entry 45).
 
-T24 on this design: the core's peak draw 23.1 nA before D1 and 28.5 nA before D2, 10.1 and 12.4 nA 20 mV under;
-the DC trips 1.1424 V and 1.2198 V (unlimited: 1.1459 V and 1.2242 V).
+MNV and MPV take BVB, dref's inverter after SU (MBBP, MBBN; the sizes of MSUP and MSUN), which swings rail to rail:
+BV, the start-up comparator's output, stands at only 0.57-0.63 of VSTO in some 0 C samples (core entry 45).

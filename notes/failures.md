@@ -989,6 +989,49 @@ samples) and from `signoff sim ... det --schematic`, as named.
   two MPL units failed the first, a stack of four with four units the second. Next: MPL at some 20 nA (about 13 I_B,
   under the 40-50 nA of the pump's surplus at D2) with MN2 a single L 2 as in S8, and BV's high level made rail to
   rail (a second inverter after the comparator), so that MNV is a switch in every sample.
+- Branches stall-d2 and stall-d3 did not survive into the checkout of the next session; attempt 5 below was
+  redrawn from this entry and the commit messages, on branch stall-d5 (from main's 6cac58e), and the rows
+  handover10n_d2 and coldstart_mismatch and bench/handover10n.sp were written again there.
+- The 10 nF bench's own fault: with the force ramping VSTO from 0 V (50 mV/us, then 1 mV/us) to D2 - 30 mV and a
+  40 us hold, DET2 fired 30 mV under its slow-ramp trip with VSTO standing, and the load closed with no charge
+  from the pump, on attempt 5 and on S8's design alike. Probes of the core alone (schematic, tt 27 C, outside the
+  repository): after a 50 mV/us approach DET2 fired at a held 1.19 V within 0.5 ms on both designs; after a 500 us
+  hold at 1.0 V and 0.1 mV/us, D2 lay between 1.19 and 1.20 V; the DC sweep gives D2 at 1.2197 V (attempt 5) and
+  1.2242 V (S8), as the 0.03 mV/us ramp does (1.2181, 1.2219 V). After a fast approach the bias takes milliseconds
+  to settle. The bench now starts from the operating point at D2 - 30 mV (.nodeset on DET1 and DET2: at that
+  level the operating point has both solutions), the settled state. On S8's extracted design it then stalls as the
+  issue found: at the 1.2 V strap VSTO peaks at 1.2214 V against D2's 1.2342 V and the run ends after 3000 ring
+  periods with the load open (signoff sim handover10n, clean clone of main with the bench copied in; 18.5 minutes
+  with some ten other runs on 8 cores); at the 0.9 V strap it closes in 366.6 periods. The same clone's cold start
+  over 12 mismatch samples (row coldstart_mismatch) left the load open within the bench's 2.5 ms in samples 3, 7, 8
+  and 9; the other 8 closed in 720.4-855.5 us.
+- Attempt 5 (commit 93f5c2e, branch stall-d5): MPL at W 2.52 L 2 x 2 on PB (12 I_B, some 12 nA), MN2 as two W 0.42
+  L 2 in series, and MNV and MPV on BVB, a rail-to-rail inverter of SU in dref (MBBP, MBBN). Probe run T24 (DC
+  sweeps of the core's schematic, tt 27 C): the core's peak draw 23.1 nA before D1 and 28.5 nA before D2 (S8's
+  design 106.9 and 171.6 nA). Drawn: MPL beside MP2A, MBBP beside MSUP, MBBN beside MSUN; 6509.3 um2, core.toml
+  SIGNOFF PASS. CDET went from 10 to 13.5 fF: the redrawn row gave DET2 0.75 fF to VSTO (0.50 fF before) and
+  pwrup_ratio 0.1026 at ff 0 C (dethold, extracted); with 13.5 fF 0.0867. Runs: det with 30 samples at the ten
+  points, extracted: 300 of 300 at or over 30 mV (48.8 mV the least, sf 0 C), D1 0.801-0.897 V and 1.081-1.231 V;
+  the 10 nF hand-over (schematic, tt): 1042.6 ring periods to the load at the 1.2 V strap (5.18 ms), 499.6 at
+  the 0.9 V strap. Sign-off run S16 (make test on a clone of a98357f, stopped after the cold starts, det and the
+  hand-overs): all 21 cold starts closed (typical 753.3 us, pass_late 140.6 mV; VSTO up to 1.85 V, S8: 2.23 V),
+  but the hand-overs at sf 0 C, 0.9 V strap, 0.4 and 0.6 V withheld t_load_us: the pass switch closed twice and
+  three times, a row met in S8. Cause (a by-hand run of S16's sf 0 C 0.4 V deck with the core's nodes saved):
+  DET1 fired with Z at 0.50 V, the limited stage's threshold (where MN2 carries MPL's current), while VOK stood at
+  0.2 V and VREF still climbed after the fast ramp (0.58 to 0.64 V in 15 us against N5's 0.636-0.641 V); Z fell
+  back to 0.28 V, Y rose and the pass switch opened 16 us later. With MPL at 4 and 8 units (the extracted deck
+  edited) the same; the schematic passed once. In weak inversion the limit moves the threshold only n VT ln k for k
+  times the current, so it cannot be brought back near mid-rail.
+- Attempt 6 (commit a71ce07, branch stall-d6): no limit; S8's inverter made 8 times longer on each side (MP2A and
+  MP2B LVT, MN2A and MN2B, W 0.42 L 8, two in series a side), which keeps the ratio (threshold near mid-rail) and
+  cuts the strength. Tried first on S16's extracted decks, edited: unlimited with L 2/L 4 passed the sf 0 C deck
+  once (t_pass 154.8 us after arming) but draws 130.6 nA before D2 (T25's sweep of that netlist); L 8/L 8 once
+  (164.8 us), 50.2 nA; L 16/L 16 once (187.5 us), 31.5 nA; ff 0 C 0.4 V 1.2 V strap: pass 88.7 us, load 149.6 us
+  (attempt 2 had closed both in one step there); ss 0 C 0.6 V 0.9 V strap: load at 77.3 us, VSTO 1.98 V. Probe run
+  T25 on the drawn netlist's schematic: peak 22.1 nA before D1 and 31.4 nA before D2 at tt 27 C, 100.9 nA at ff
+  70 C (L 2: 586 nA). The 10 nF hand-over (signoff sim, schematic, tt): 954.6 ring periods at the 1.2 V strap
+  (4.74 ms), 467.6 at the 0.9 V strap. Drawn: MP2B beside MP2A (YP joined under the row), MPL removed, PB no
+  longer leaves dref; 6609.9 um2, core.toml SIGNOFF PASS.
 - Seen in det's samples with MNL alone and left: at ss 70 C, 0.9 V strap, sample 5 fired D1 at 0.619 V, 0.2 V
   under its D2, at the end of the 0.6 V hold (the start-up's kick of entry 43; the draws differ from S8's, since
   the netlist's device order sets them).
