@@ -42,9 +42,10 @@ pytest:
 	$(VENV)/bin/python -m pytest -q tests
 
 # ---- the real-number model (model/): Verilator 5, `real` signals; figures as `name = number` lines
-#   build/model/Vtb_narkick  one case: +params=FILE +case=coldstart|handover [+set=name:value,...]
+#   build/model/Vtb_narkick  one case: +params=FILE +case=coldstart|handover|d2 [+set=name:value,...]
 #   build/model/Vtb_checks   the closed-form checks (tests/cases/model_*.txt): PASS/FAIL a case, non-zero on a FAIL
-#   make model-example       model/params_tt.txt: the 50 pF hand-over and cold start, the 10 nF cold start
+#   make model-example       model/params_tt.txt: the 50 pF hand-over and cold start, the 10 nF cold start, the
+#                            10 nF hand-over at D2
 # Builds run one at a time, their C++ on one core (-j 1), with Verilator's own optimisation flags only.
 VERILATOR ?= verilator
 MODEL_SRC := model/narkick_params.sv model/narkick.sv
@@ -56,9 +57,10 @@ build/model/V%: model/%.sv $(MODEL_SRC) model/narkick_dut.svh
 	cp build/model/$*/V$* $@
 model-check: build/model/Vtb_checks
 	build/model/Vtb_checks +verilator+quiet +dir=tests/cases
-# the 10 nF run keeps C_B and C_L at 2 % of C_STO, as on the 50 pF benches
+# the 10 nF runs keep C_B and C_L at 2 % of C_STO, as on the 50 pF benches (the d2 case sets them itself)
 model-example: build/model/Vtb_narkick
-	@for a in "+case=handover" "+case=coldstart" "+case=coldstart +set=c_sto_f:10e-9,c_b_f:200e-12,c_l_f:200e-12"; do \
+	@for a in "+case=handover" "+case=coldstart" "+case=coldstart +set=c_sto_f:10e-9,c_b_f:200e-12,c_l_f:200e-12" \
+	  "+case=d2"; do \
 	  echo "== build/model/Vtb_narkick +params=model/params_tt.txt $$a"; \
 	  build/model/Vtb_narkick +verilator+quiet +params=model/params_tt.txt $$a || exit 1; done
 

@@ -6,6 +6,7 @@
 // The storage node, V = VSTO:
 //   C dV/dt = I(V),   C = C_STO + [ck] C_pump + [pass] C_B + [load] C_L
 //   I(V)   = [ck] I_pump(V) - I_drain(V) - [pass] V / R_B - [load] V / R_L
+//   I_drain(V) = [not det1] I_drain0(V) + [det1] I_drain1(V)
 // Blocks, each from a run of narkick/extract.py at the corner:
 //   ring   f_ck = f(VIN); the pump gets its clock ring_start_periods / f_ck after VIN (or HALT released);
 //          no clock, no pump current; HALT stops it               (extract: ring f_ck at VIN)
@@ -15,7 +16,11 @@
 //          clock runs (HALT freezes those nodes)                    (extract: pump charging C_STO from a hold)
 //   core   DET1 rises at V >= D1_rise + lag1(dV/dt), falls at V <= D1_fall; DET2 likewise
 //                                                                  (extract: core trips and lags)
-//   drain  I_drain(V), the detectors and switches from VSTO        (extract: drain against VSTO)
+//   drain  I_drain0(V) (table drain) while DET1 is low: ring, psc, core and switches from VSTO, the open
+//          switches' leakage into R_B and R_L with it              (extract: drain held below D1)
+//          I_drain1(V) (table drain1) while DET1 is high: the same blocks with the pass switch closed, less the
+//          current that it passes to R_B (the model's own); near D2 it carries the detectors' second stage
+//                                                                  (extract: drain held between D1 and D2)
 //   sw     pass = DET1; load = DET2 AND pass (the load closes only after the pass switch); HALT = load.
 //          A switch that closes shares charge: V <- (C V + C_x V_x - Q_x) / (C + C_x), charge conserved exactly;
 //          Q_x is what the switching itself takes from VSTO (DET's edge, the driver, the switch's own
@@ -28,14 +33,17 @@
 //   C dV/dt = I0 - G (V - V0),  G = -dI/dV of the tables' segments and the resistors:
 //   V(dt) = V0 + (I0 dt / C) (1 - exp(-x)) / x,  x = G dt / C,
 // which is exact within one segment of each table. A step is bounded by count, not by time: it moves V by at
-// most DV_MAX, lasts at most RC_FRAC C / |G|, and ends on the next threshold (a trip and its lag at the step's
-// slope), on the ring's start or at the run's end, so each event falls at the end of a step. A run ends
+// most DV_MAX, lasts at most RC_FRAC C / |G|, ends on the next point of the pump's and the drain's tables (so that
+// no step spans two segments) and on the next threshold (a trip and its lag at the step's slope), on the ring's
+// start or at the run's end, so each event falls at the end of a step. A run ends
 // t_hold_s after the load closes, or at t_max_s (timed out), or stops the simulation after MAX_STEPS steps.
 module narkick (
     input  real vin,         // VIN (V): sets the ring's f_ck
     input  bit  run,         // rising edge: start a run
     input  real vsto0,       // VSTO at the start (V)
     input  bit  kicked,      // the ring runs from the start (the hand-over bench's kicked and settled ring)
+    input  bit  passed,      // DET1 high and the pass switch closed from the start, C_B at VSTO (the 10 nF
+                             // hand-over at D2)
     output real vsto,        // V(VSTO)
     output real vctl,        // V(VCTL): VSTO while the pass switch is closed, else C_B's own voltage
     output real vload,       // V(VLOAD): VSTO while the load switch is closed, else C_L's own voltage
@@ -65,11 +73,12 @@ module narkick (
     return p.c_sto_f + (ck ? p.c_pump_f : 0.0) + (pass ? p.c_b_f : 0.0) + (load ? p.c_l_f : 0.0);
   endfunction
   function automatic real i_node(real u);
-    return (ck ? p.pump_i.at(u) : 0.0) - p.drain_i.at(u) - (pass ? u / p.r_b_ohm : 0.0) - (load ? u / p.r_l_ohm : 0.0);
+    return (ck ? p.pump_i.at(u) : 0.0) - (det1 ? p.drain1_i.at(u) : p.drain_i.at(u)) - (pass ? u / p.r_b_ohm : 0.0)
+           - (load ? u / p.r_l_ohm : 0.0);
   endfunction
   function automatic real g_node(real u);  // -dI/dV
-    return (ck ? -p.pump_i.slope(u) : 0.0) + p.drain_i.slope(u) + (pass ? 1.0 / p.r_b_ohm : 0.0)
-           + (load ? 1.0 / p.r_l_ohm : 0.0);
+    return (ck ? -p.pump_i.slope(u) : 0.0) + (det1 ? p.drain1_i.slope(u) : p.drain_i.slope(u))
+           + (pass ? 1.0 / p.r_b_ohm : 0.0) + (load ? 1.0 / p.r_l_ohm : 0.0);
   endfunction
 
   // V(dt) - V0 and the time to move V by dv (INF if the node's asymptote lies short of it)
@@ -129,8 +138,9 @@ module narkick (
   initial forever begin : a_run
     real t_end, c, i0, g, dt, s;
     @(posedge run);
-    t = 0.0; v = vsto0; vb = p.v_b0_v; vl = p.v_l0_v;
+    t = 0.0; v = vsto0; vb = passed ? vsto0 : p.v_b0_v; vl = p.v_l0_v;
     {det1, det2, pass, load, halt, ck, done, timed_out, pass_reopened} = '0;
+    {det1, pass} = {passed, passed};
     t_ck = kicked ? 0.0 : ring_delay();
     t_pass_s = -1.0; v_pass_v = -1.0; v_passed_v = -1.0; t_load_s = -1.0;
     vsto_max_v = v; n_pass = 0; steps = 0;
@@ -144,6 +154,9 @@ module narkick (
       if (!ck && t_ck > t) dt = min(dt, t_ck - t);             // the ring's start
       dt = min(dt, min(t_to(DV_MAX, i0, g, c), t_to(-DV_MAX, i0, g, c)));
       if (g != 0.0) dt = min(dt, RC_FRAC * c / (g > 0.0 ? g : -g));
+      if (ck) dt = min(dt, min(t_to(p.pump_i.above(v) - v, i0, g, c), t_to(p.pump_i.below(v) - v, i0, g, c)));
+      dt = min(dt, det1 ? min(t_to(p.drain1_i.above(v) - v, i0, g, c), t_to(p.drain1_i.below(v) - v, i0, g, c))
+                        : min(t_to(p.drain_i.above(v) - v, i0, g, c), t_to(p.drain_i.below(v) - v, i0, g, c)));
       if (!det1) dt = min(dt, t_to(p.d1_rise_v + p.d1_lag.at(s) - v, i0, g, c));
       if (!det2) dt = min(dt, t_to(p.d2_rise_v + p.d2_lag.at(s) - v, i0, g, c));
       if (det1) dt = min(dt, t_to(p.d1_fall_v - v, i0, g, c));
@@ -152,6 +165,7 @@ module narkick (
       #(dt);
       /* verilator lint_on ZERODLY */
       v = v + dv_in(i0, g, c, dt);
+      if (v > vsto_max_v) vsto_max_v = v;                       // the peak, before a switch at the step's end shares
       if (!pass && p.c_b_f > 0.0) vb = vb * $exp(-dt / (p.r_b_ohm * p.c_b_f));
       if (!load && p.c_l_f > 0.0) vl = vl * $exp(-dt / (p.r_l_ohm * p.c_l_f));
       t = t + dt;

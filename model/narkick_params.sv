@@ -9,7 +9,8 @@
 //   vin_v               VIN, the case's TEG input after its 10 ohm            0.05 .. 1.5 V
 //   c_sto_f             storage capacitor C_STO                               0.1 pF .. 1 mF
 //   c_pump_f            the pump's own charge on VSTO as a capacitance, while the clock runs   0 .. 1 nF
-//   q_pass_c, q_load_c  the charge that the pass-on and the load-on take from VSTO beyond C_B, C_L   0 .. 1 nC
+//   q_pass_c, q_load_c  the charge that the pass-on and the load-on take from VSTO beyond C_B, C_L; under 0 where
+//                       the switching gives charge to VSTO (the load-on at tt, run M13: -0.05 pC)   -1 .. 1 nC
 //   c_b_f, r_b_ohm      boost controller C_B (0 .. 1 uF) and R_B (1 kOhm .. 10 TOhm) on VCTL
 //   v_b0_v              C_B's voltage at the start                            0 .. 2 V
 //   c_l_f, r_l_ohm      load C_L and R_L on VLOAD (ranges as C_B, R_B)
@@ -18,13 +19,17 @@
 //   d1_rise_v, d1_fall_v, d2_rise_v, d2_fall_v   static trips (fall < rise)             0.1 .. 2.5 V
 //   ho_start_below_d1_v hand-over: VSTO starts this far below D1's rise       0.01 .. 1 V
 //   ho_arm_below_d1_v   hand-over: time counts from VSTO's rising crossing this far below D1 (< start)  0 .. 1 V
+//   d2_start_below_d2_v the 10 nF hand-over at D2: VSTO starts this far below D2's rise, the pass switch closed
+//                                                                         0.001 .. 1 V
 //   t_hold_s            the run goes on this long after the load closes; the pass switch must stay closed  0 .. 1 ms
 //   t_max_s             the run stops here unless it ended on its event (it then prints that it timed out)  1 ns .. 1000 s
 // Tables, points k = 1, 2, ... (at least two, x strictly rising), piecewise linear between them:
 //   ring_<k>_vin_v, ring_<k>_f_hz          f_ck against VIN (0 .. 1 GHz); held at its end values past its ends
 //   pump_<k>_vsto_v, pump_<k>_i_a          pump current into VSTO held at VSTO (-1 .. 1 mA); its end segments
 //                                          extend past its ends (two points: the Thevenin line)
-//   drain_<k>_vsto_v, drain_<k>_i_a        drain from VSTO (0 .. 1 mA); held at its end values
+//   drain_<k>_vsto_v, drain_<k>_i_a        drain from VSTO while DET1 is low (0 .. 1 mA); held at its end values
+//   drain1_<k>_vsto_v, drain1_<k>_i_a      drain from VSTO while DET1 is high, less the pass switch's current to
+//                                          R_B (0 .. 1 mA); held at its end values
 //   d1_lag_<k>_slope_vps, d1_lag_<k>_v     D1's rising lag against VSTO's slope (0 .. 1e9 V/s; -0.5 .. 1 V: under 0
 //                                          where a slow ramp trips under d1_rise_v); held at its end values
 //   d2_lag_<k>_slope_vps, d2_lag_<k>_v     the same for D2
@@ -46,6 +51,15 @@ package narkick_pkg;
       if (!extend && (u <= x[0] || u >= x[x.size() - 1])) return 0.0;
       return (y[k + 1] - y[k]) / (x[k + 1] - x[k]);
     endfunction
+    // the table's next point above (below) u by more than 1 nV; u +- 1 V past the ends, where no segment starts
+    function real above(real u);
+      foreach (x[k]) if (x[k] > u + 1e-9) return x[k];
+      return u + 1.0;
+    endfunction
+    function real below(real u);
+      for (int k = x.size() - 1; k >= 0; k--) if (x[k] < u - 1e-9) return x[k];
+      return u - 1.0;
+    endfunction
     function real at(real u);
       int k = seg(u);
       if (!extend && u <= x[0]) return y[0];
@@ -62,8 +76,8 @@ package narkick_pkg;
 
     real  vin_v, c_sto_f, c_pump_f, q_pass_c, q_load_c, c_b_f, r_b_ohm, v_b0_v, c_l_f, r_l_ohm, v_l0_v, ring_start_periods;
     real  d1_rise_v, d1_fall_v, d2_rise_v, d2_fall_v;
-    real  ho_start_below_d1_v, ho_arm_below_d1_v, t_hold_s, t_max_s;
-    pwl   ring_f, pump_i, drain_i, d1_lag, d2_lag;
+    real  ho_start_below_d1_v, ho_arm_below_d1_v, d2_start_below_d2_v, t_hold_s, t_max_s;
+    pwl   ring_f, pump_i, drain_i, drain1_i, d1_lag, d2_lag;
 
     // reads the file; take() then checks and takes the values (so that a +set override can come between)
     function new(string file);
@@ -109,8 +123,8 @@ package narkick_pkg;
       vin_v              = get("vin_v", 0.05, 1.5);
       c_sto_f            = get("c_sto_f", 1e-13, 1e-3);
       c_pump_f           = get("c_pump_f", 0.0, 1e-9);
-      q_pass_c           = get("q_pass_c", 0.0, 1e-9);
-      q_load_c           = get("q_load_c", 0.0, 1e-9);
+      q_pass_c           = get("q_pass_c", -1e-9, 1e-9);
+      q_load_c           = get("q_load_c", -1e-9, 1e-9);
       c_b_f              = get("c_b_f", 0.0, 1e-6);
       r_b_ohm            = get("r_b_ohm", 1e3, 1e13);
       v_b0_v             = get("v_b0_v", 0.0, 2.0);
@@ -124,11 +138,13 @@ package narkick_pkg;
       d2_fall_v          = get("d2_fall_v", 0.1, 2.5);
       ho_start_below_d1_v = get("ho_start_below_d1_v", 0.01, 1.0);
       ho_arm_below_d1_v  = get("ho_arm_below_d1_v", 0.0, 1.0);
+      d2_start_below_d2_v = get("d2_start_below_d2_v", 1e-3, 1.0);
       t_hold_s           = get("t_hold_s", 0.0, 1e-3);
       t_max_s            = get("t_max_s", 1e-9, 1e3);
       ring_f  = get_table("ring", "vin_v", "f_hz", 0.0, 1.5, 0.0, 1e9, 0);
       pump_i  = get_table("pump", "vsto_v", "i_a", 0.0, 3.0, -1e-3, 1e-3, 1);
       drain_i = get_table("drain", "vsto_v", "i_a", 0.0, 3.0, 0.0, 1e-3, 0);
+      drain1_i = get_table("drain1", "vsto_v", "i_a", 0.0, 3.0, 0.0, 1e-3, 0);
       d1_lag  = get_table("d1_lag", "slope_vps", "v", 0.0, 1e9, -0.5, 1.0, 0);
       d2_lag  = get_table("d2_lag", "slope_vps", "v", 0.0, 1e9, -0.5, 1.0, 0);
       if (d1_fall_v >= d1_rise_v) $fatal(1, "%s: d1_fall_v must lie below d1_rise_v", path);

@@ -12,6 +12,9 @@
 //                                                V1 = (C_STO V0 + C_B V_B0 exp(-t_pass / (R_B C_B))) / (C_STO + C_B)
 //   thevenin_rb     after the pass-on, R_B on the node: t_load - t_pass = R' C' ln((Voc' - V1) / (Voc' - D2 - lag2)),
 //                   R' = R || R_B, Voc' = Voc R_B / (R + R_B), C' = C_STO + C_B
+//   drain1          I flat, I_drain0 flat under D1, I_drain1 linear in V (slope G) over D1..D2, no C_B or R_B:
+//                   t_pass = C_STO D1 / (I - I_drain0(D1)),
+//                   t_load - t_pass = (C_STO / G) ln((I - I_drain1(D1)) / (I - I_drain1(D2)))
 // Prints PASS or FAIL per case; any FAIL, or a run that timed out, ends with a non-zero exit.
 module tb_checks;
   import narkick_pkg::*;
@@ -24,7 +27,7 @@ module tb_checks;
     p = new({dir, "/model_", name, ".txt"});
     p.take();
     dut.p = p;
-    vin = p.vin_v; vsto0 = 0.0; kicked = 0;
+    vin = p.vin_v; vsto0 = 0.0; kicked = 0; passed = 0;
     run = 0;
     #1e-9 run = 1;
     @(posedge done or posedge timed_out);
@@ -80,6 +83,11 @@ module tb_checks;
     vocp = voc * p.r_b_ohm / (r + p.r_b_ohm);
     check("thevenin_rb", "t_load_s - t_pass_s", t_load_s - t_pass_s,
           rp * (p.c_sto_f + p.c_b_f) * $ln((vocp - v_passed_v) / (vocp - p.d2_rise_v - p.d2_lag.at(0.0))));
+
+    run_case("drain1", p);
+    check("drain1", "t_pass_s", t_pass_s, p.c_sto_f * p.d1_rise_v / (p.pump_i.at(0.0) - p.drain_i.at(p.d1_rise_v)));
+    check("drain1", "t_load_s - t_pass_s", t_load_s - t_pass_s, p.c_sto_f / p.drain1_i.slope(p.d1_rise_v)
+          * $ln((p.pump_i.at(0.0) - p.drain1_i.at(p.d1_rise_v)) / (p.pump_i.at(0.0) - p.drain1_i.at(p.d2_rise_v))));
 
     if (fails > 0) $fatal(1, "model checks: %0d of %0d FAIL", fails, cases);
     $display("model checks: %0d of %0d PASS", cases, cases);

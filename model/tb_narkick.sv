@@ -4,10 +4,15 @@
 //   +case=coldstart              VSTO from 0 V, the ring started by VIN: t_ready_us, 0 V to the load closed
 //   +case=handover               VSTO from D1 - ho_start_below_d1_v with the ring running: t_load_us, from VSTO's
 //                                rising crossing of D1 - ho_arm_below_d1_v to the load closed (the hand-over bench)
-//   +set=name:value[,...]        replaces values of the file (for example c_sto_f:10e-9,c_b_f:200e-12)
-// A timed-out run prints that it timed out and no t_ready_us or t_load_us line. As on the benches, the time is
-// withheld unless the pass switch closed before the load and stayed closed for t_hold_s after it (and, in the
-// hand-over, closed once).
+//   +case=d2                     the 10 nF hand-over at D2 (bench/handover10n.sp): C_STO 10 nF, C_B and C_L 200 pF
+//                                (2 % of C_STO), VSTO from D2 - d2_start_below_d2_v with DET1 high, the pass switch
+//                                closed, C_B at VSTO and the ring running: t_load_ms and load_periods, from the start
+//                                to the load closed
+//   +set=name:value[,...]        replaces values of the file (for example c_sto_f:10e-9,c_b_f:200e-12); in the d2
+//                                case, its capacitors as well
+// A timed-out run prints that it timed out and no t_ready_us, t_load_us or t_load_ms line. As on the benches, the
+// time is withheld unless the pass switch closed before the load and stayed closed for t_hold_s after it (and, in
+// the hand-over, closed once; in the d2 case, never opened).
 module tb_narkick;
   import narkick_pkg::*;
   `include "narkick_dut.svh"
@@ -24,17 +29,22 @@ module tb_narkick;
 
   initial begin
     params p;
-    if (!$value$plusargs("params=%s", path)) $fatal(1, "usage: +params=FILE +case=coldstart|handover [+set=name:value]");
-    if (!$value$plusargs("case=%s", case_name) || !(case_name == "coldstart" || case_name == "handover"))
-      $fatal(1, "+case= must be coldstart or handover");
+    if (!$value$plusargs("params=%s", path))
+      $fatal(1, "usage: +params=FILE +case=coldstart|handover|d2 [+set=name:value]");
+    if (!$value$plusargs("case=%s", case_name) || !(case_name == "coldstart" || case_name == "handover"
+                                                      || case_name == "d2"))
+      $fatal(1, "+case= must be coldstart, handover or d2");
     p = new(path);
+    if (case_name == "d2") p.set("c_sto_f:10e-9,c_b_f:200e-12,c_l_f:200e-12");
     if ($value$plusargs("set=%s", set)) p.set(set);
     p.take();
     dut.p = p;
     vin = p.vin_v;
-    kicked = (case_name == "handover");
-    vsto0 = kicked ? p.d1_rise_v - p.ho_start_below_d1_v : 0.0;
-    v_arm = kicked ? p.d1_rise_v - p.ho_arm_below_d1_v : -1.0;
+    kicked = (case_name != "coldstart");
+    passed = (case_name == "d2");
+    vsto0 = (case_name == "handover") ? p.d1_rise_v - p.ho_start_below_d1_v
+          : (case_name == "d2") ? p.d2_rise_v - p.d2_start_below_d2_v : 0.0;
+    v_arm = (case_name == "handover") ? p.d1_rise_v - p.ho_arm_below_d1_v : -1.0;
     v_prev = vsto0; t_prev = 0.0; t_arm = -1.0;
     #0 run = 1;
     wait (done || timed_out);
@@ -46,6 +56,12 @@ module tb_narkick;
     if (timed_out) begin
       $display("timed out: the load switch did not close by t_max_s = %g s (VSTO %.4f V, DET1 %0d, DET2 %0d)",
                p.t_max_s, vsto, det1, det2);
+    end else if (passed) begin
+      $display("vsto_start_v = %.6f", vsto0);
+      if (n_pass == 0 && !pass_reopened) begin
+        $display("t_load_ms = %.6f", t_load_s * 1e3);
+        $display("load_periods = %.2f", t_load_s * p.ring_f.at(vin));
+      end else $display("t_load_ms withheld: the pass switch opened");
     end else if (kicked) begin
       if (t_arm < 0.0) $fatal(1, "VSTO never crossed the arming level %g V", v_arm);
       $display("t_pass_us = %.4f", (t_pass_s - t_arm) * 1e6);

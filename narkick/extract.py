@@ -19,16 +19,23 @@ a run, at most WORKERS runs at once):
                 and f_ck at the corner's VIN; the ring's start from VIN's rise
     pump_charge ring and pump charging 50 pF from a hold at D1 - 0.3 V: the time from D1 - 0.2 V to D1 + 0.1 V
                 against the held currents gives C_pump, the charge that the pump's own nodes take as VSTO rises
-    drain_hold  ring, psc, core and switches, VSTO held below D1: the drain (mean over whole periods)
+    drain_hold  ring, psc, core and switches, VSTO held from an operating point (the core's settled state): the
+                drain (mean over whole periods) below D1 with DET1 low, and between D1 and D2 with DET1 high and
+                the pass switch closed, less the current that it passes to R_B; the levels within NEAR_TRIP of a
+                detector's slow-ramp trip may lie over its settled trip, and where the detector rises in such a
+                hold, the table ends under that level
     switch_events  ring, psc, core and switches on 50 pF charged by 100 nA from a hold at D1 - 0.3 V: the charge
                 that the blocks take from VSTO as DET1 and the pass switch, then DET2 and the load switch,
                 switch, beyond their steady drain (the charge into C_B, C_L, R_B and R_L is the model's own)
 
 The parameter file (names: model/narkick_params.sv) goes to SIGNOFF_DIR/params.txt. The model bench then runs
-bench/handover.sp at the 1.2 V strap on the same header and netlist (the transistors' t_load_us), the model's
-hand-over from the same start (model/tb_narkick.sv, +case=handover) and prints
+bench/handover.sp and bench/handover10n.sp at the 1.2 V strap on the same header and netlist (the transistors'
+t_load_us and t_load_ms), the model's hand-over and its 10 nF hand-over at D2 from the same starts
+(model/tb_narkick.sv, +case=handover and +case=d2) and prints
 
-    err_pct           |t_load (model) - t_load (transistors)| / t_load (transistors), in %
+    err_pct           |t_load (model) - t_load (transistors)| / t_load (transistors), in %, the 50 pF hand-over
+    err_10nf_d2_pct   the same for the 10 nF hand-over at D2: from D2 - 30 mV, the pass switch closed, to the load
+                      closed (C_B and C_L 200 pF)
     t_ready_10nf_ms   the model's cold start of 10 nF from 0 V at the corner's VIN to the load closed, with C_B
                       and C_L at 2 % of C_STO (200 pF each)
 
@@ -67,9 +74,16 @@ CHARGE_FROM, CHARGE_TO = 0.2, -0.1                 # V under D1: the window time
 EVENT_C, EVENT_I = 50e-12, 100e-9                  # F, A: the storage node and its charging current
 EVENT_SPAN, EVENT_BASE = 5e-6, 20e-6               # s: each event's window, +/- SPAN about the DET edge; the
                                                    # steady drain is the mean over BASE before the window
-DRAIN_BELOW_D1 = (None, 0.6, 0.3, 0.1, 0.02)       # V under D1 (None: VSTO at 0.3 V)
+# the drain's holds: V under D1 with DET1 low (None: VSTO at 0.3 V); D1 itself and V under D2 with DET1 high. At tt
+# 27 C (run M13, extracted core) the settled trips lay 5-10 mV under D1's slow-ramp trip and 7-8 mV under D2's, and
+# the drain rose near each: 10.6 nA at D1 - 20 mV, 21.5 nA at D1 - 10 mV; 13.8 nA at D2 - 15 mV, 27.6 nA at D2 - 8 mV
+DRAIN_BELOW_D1 = (None, 0.6, 0.3, 0.1, 0.02, 0.01, 0.007, 0.004)
+DRAIN1_BELOW_D2 = (0.03, 0.02, 0.015, 0.01, 0.008, 0.006, 0.004)
+NEAR_TRIP = 0.01             # V: a hold less than this under its detector's slow-ramp trip may lie over the settled
+                             # trip; where the detector rises there, the table ends under that level
 DRAIN_PERIODS, DRAIN_FROM, DRAIN_TO = 60, 40, 60
 C10N = 10e-9                 # F: the product's storage capacitor; C_B and C_L at 2 % of it
+D2_START_BELOW = 0.03        # V: the 10 nF hand-over at D2 starts this far under D2 (bench/handover10n.sp)
 
 
 class RunError(RuntimeError):
@@ -89,11 +103,13 @@ def num(x):
 
 
 def fill(template, values, what):
-    """The template with every @name@ replaced by its number; fails on a name without a value or one left over."""
+    """The template with every @name@ replaced by its number (or, for a string, a node's name as it stands); fails on
+    a name without a value or one left over."""
     def sub(m):
         if m.group(1) not in values:
             raise RunError(f"{what}: no value for @{m.group(1)}@")
-        return num(values[m.group(1)])
+        x = values[m.group(1)]
+        return x if isinstance(x, str) else num(x)
     text = re.sub(r"@(\w+)@", sub, template)
     unused = set(values) - set(re.findall(r"@(\w+)@", template))
     if unused:
@@ -142,10 +158,11 @@ def template(root, name):
 
 
 def printed(text, name, what):
-    """The number of the `name = number` lines in a log. A bench may print a figure twice (by meas, and by echo
-    to fewer digits): the copies must agree to 1e-5 of the value; the one with the most digits is returned.
-    Fails if there is no such line, or if one is not a number or disagrees."""
-    hits = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
+    """The number of the `name = number` lines in a log (a meas max or min adds `at= time`, which is passed over). A
+    bench may print a figure twice (by meas, and by echo to fewer digits): the copies must agree to 1e-5 of the value;
+    the one with the most digits is returned. Fails if there is no such line, or if one is not a number or
+    disagrees."""
+    hits = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)(?:\s+at=\s*\S+)?\s*$", text, re.M)
     if not hits:
         raise RunError(f"{what}: no line '{name} = number' in its log")
     try:
@@ -292,22 +309,74 @@ def event_charges(w, span, base, what="events"):
     return q[0], q[1]
 
 
-def drain_hold(runner, root, level):
-    name = f"drain_{level:.3f}".replace(".", "p")
-    tr = level / 50e3
-    values = dict(vhold=level, tr=tr, strap=STRAP, periods=COUNT_MARGIN * DRAIN_PERIODS + 4, tstep=10e-9,
-                  tstop=20e-3, tmax=50e-9)
+def state_nodes(netlist):
+    """The names of each detector's second-stage nodes Z and Y inside xcore, as the netlist spells them: the schematic
+    core instantiates det1 and det2 (xcore.x2.z), the extracted core is flat (xcore.x2_z). Fails if it is neither."""
+    with open(netlist) as f:
+        text = f.read()
+    m = re.search(r"^\.subckt core\b.*?^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        raise RunError(f"{netlist}: no .subckt core")
+    core = m.group(0).lower()
+    if re.search(r"^x2\s.*\sdet1\s*$", core, re.M) and re.search(r"^x3\s.*\sdet2\s*$", core, re.M):
+        sep = "."
+    elif re.search(r"\sx2_z\s", core) and re.search(r"\sx3_y\s", core):
+        sep = "_"
+    else:
+        raise RunError(f"{netlist}: the core's detectors' nodes Z and Y are not found (x2 det1 and x3 det2, "
+                       "or x2_z)")
+    return {f"det{k}_{n}": f"xcore.x{k + 1}{sep}{n}" for k in (1, 2) for n in ("z", "y")}
+
+
+def drain_hold(runner, root, level, det1, near):
+    """The drain held at level from the operating point with DET1 low (det1 0) or high (det1 1): {v, i}, or None
+    where near (the level less than NEAR_TRIP under the trip of the detector that must stay low) and that detector
+    rose in the hold. A detector that leaves its state in any other hold fails the run (DR8)."""
+    name = f"drain{det1 or ''}_{level:.4f}".replace(".", "p")
+    values = dict(vhold=level, det1=det1, strap=STRAP, periods=COUNT_MARGIN * DRAIN_PERIODS + 4, tstep=10e-9,
+                  tstop=20e-3, tmax=50e-9, **state_nodes(runner.netlist))
     d, text = runner.run(name, fill(template(root, "drain_hold.sp"), values, name))
     names = ["v(ck)", "v(vin)", "v(idr)", "v(det1)", "v(det2)", "v(vsto)"]
+    if printed(text, "left_state", name) > 0.5:
+        if near:
+            return None
+        w = read_wrdata(os.path.join(d, "hold.txt"), names, singlescale=True)
+        raise MeasureError(f"{name}: {left_state(w, det1)} in the hold at {level:.4g} V (DR8)")
     i, f, w, edges = held_mean(d, names, "v(idr)", DRAIN_PERIODS, DRAIN_FROM, DRAIN_TO, name)
-    # DET1 and DET2 over the mean's window, as bench/drain.sp reads them: the 50 mV/us approach's own coupling
-    # (up to 0.13 of VSTO at its end at 0.3 V, gone within 4 us) is the power-up figure, not the hold's
+    # DET1 and DET2 over the mean's window, as bench/drain.sp reads them
     t0, t1 = edges[DRAIN_FROM], edges[DRAIN_TO]
-    for k in (1, 2):
-        hi = max(a / max(b, 1e-3) for a, b, t in zip(w[f"v(det{k})"], w["v(vsto)"], w["time"]) if t0 <= t <= t1)
+    win = [(a / max(b, 1e-3), c / max(b, 1e-3)) for a, c, b, t in zip(w["v(det1)"], w["v(det2)"], w["v(vsto)"],
+                                                                       w["time"]) if t0 <= t <= t1]
+    if det1 and min(r1 for r1, r2 in win) < 0.9:
+        raise MeasureError(f"{name}: DET1 fell to {min(r1 for r1, r2 in win):.2f} of VSTO in the hold at "
+                           f"{level:.4g} V (DR8)")
+    for k in range(det1 + 1, 3):
+        hi = max(r[k - 1] for r in win)
         if hi > 0.1:
             raise MeasureError(f"{name}: DET{k} rose to {hi:.2f} of VSTO in the hold at {level:.4g} V (DR8)")
     return dict(v=level, i=i)
+
+
+def left_state(w, det1):
+    """Which detector left the state set for the operating point, at the hold's last sample."""
+    v = max(w["v(vsto)"][-1], 1e-3)
+    r1, r2 = w["v(det1)"][-1] / v, w["v(det2)"][-1] / v
+    if det1 and r1 < 0.5:
+        return f"DET1 fell to {r1:.2f} of VSTO"
+    if not det1 and r1 > 0.5:
+        return f"DET1 rose to {r1:.2f} of VSTO"
+    return f"DET2 rose to {r2:.2f} of VSTO"
+
+
+def drain_table(holds):
+    """The holds that gave a figure, rising in level, up to the first that gave none (a detector rose there: that
+    level and those over it lie over its settled trip); returns (points, the lowest level left out or None)."""
+    pts = []
+    for h in sorted(holds, key=lambda h: h[0]):
+        if h[1] is None:
+            return pts, h[0]
+        pts.append(h[1])
+    return pts, None
 
 
 # ---------------------------------------------------------------- the transistor hand-over
@@ -321,6 +390,21 @@ def handover(runner, root):
     body = body.replace("\n.param strap=0\n", f"\n.param strap={STRAP}\n")
     d, text = runner.run("handover", body)
     return printed(text, "t_load_us", "handover"), printed(text, "d1_v", "handover"), text
+
+
+def handover10n(runner, root):
+    """bench/handover10n.sp at the 1.2 V strap: {t_load_ms, load_periods, d2_v, vst_v, t_rel_us, vsto_max_v} as the
+    bench prints them (t_load_ms and load_periods from the release at vst_v, D2 - 30 mV of the bench's own D2;
+    vsto_max_v, VSTO's peak, as the load switch closes)."""
+    with open(os.path.join(root, "bench", "handover10n.sp")) as f:
+        body = f.read().split("\n", 1)[1]
+    lines_ = re.findall(r"^\.param strap=\d\b.*$", body, re.M)
+    if len(lines_) != 1:
+        raise RunError("bench/handover10n.sp: no single line '.param strap=...' to set the strap")
+    body = body.replace(lines_[0], re.sub(r"strap=\d", f"strap={STRAP}", lines_[0], count=1))
+    d, text = runner.run("handover10n", body)
+    return {k: printed(text, k, "handover10n")
+            for k in ("t_load_ms", "load_periods", "d2_v", "vst_v", "t_rel_us", "vsto_max_v")}
 
 
 # ---------------------------------------------------------------- the model
@@ -354,14 +438,17 @@ def extract(root, out, vdd, temp, corner, pool, header, netlist):
     top = d2 + 0.45
     lags = [pool.submit(core_ramp, runner, root, f"core_lag_{s:g}", v0, s, top, False, LAG_HOLD)
             for s in LAG_SLOPES]
-    levels = [0.3 if b is None else d1 - b for b in DRAIN_BELOW_D1]
-    drains = [pool.submit(drain_hold, runner, root, v) for v in levels]
+    holds0 = [(0.3, False) if b is None else (d1 - b, b < NEAR_TRIP) for b in DRAIN_BELOW_D1]
+    holds1 = [(d1, False)] + [(d2 - b, b < NEAR_TRIP) for b in DRAIN1_BELOW_D2]
+    drains0 = [(v, pool.submit(drain_hold, runner, root, v, 0, near)) for v, near in holds0]
+    drains1 = [(v, pool.submit(drain_hold, runner, root, v, 1, near)) for v, near in holds1]
     pumps = [p.result() for p in pumps]
     events = pool.submit(switch_events, runner, root, d1)
     charge = pool.submit(pump_charge, runner, root, d1, pumps).result()
     q_pass, q_load = events.result()
     lags = [x.result() for x in lags]
-    drains = [x.result() for x in drains]
+    drains, over0 = drain_table([(v, x.result()) for v, x in drains0])
+    drains1, over1 = drain_table([(v, x.result()) for v, x in drains1])
 
     f_ck = sum(p["f"] for p in pumps) / len(pumps)
     start = pumps[0]["start_periods"]
@@ -389,8 +476,13 @@ def extract(root, out, vdd, temp, corner, pool, header, netlist):
         f"{HO_BELOW_D1:g} V): the charge that the blocks take from VSTO within {EVENT_SPAN * 1e6:g} us of each DET "
         "edge, beyond their steady drain and the external C_B, C_L, R_B, R_L\n",
         lines([("q_pass_c", q_pass), ("q_load_c", q_load)]),
-        "# drain (drain_hold runs: ring, psc, core and switches, no pump, VSTO held below D1)\n",
+        "# drain (drain_hold runs: ring, psc, core and switches, no pump, VSTO held from the operating point) "
+        f"below D1, DET1 low{left_out(over0, 'DET1')}\n",
         lines([x for k, p in enumerate(drains, 1) for x in ((f"drain_{k}_vsto_v", p["v"]), (f"drain_{k}_i_a", p["i"]))]),
+        "# drain1 (the same runs) from D1 to D2, DET1 high and the pass switch closed, less its current to R_B"
+        f"{left_out(over1, 'DET2')}\n",
+        lines([x for k, p in enumerate(drains1, 1)
+               for x in ((f"drain1_{k}_vsto_v", p["v"]), (f"drain1_{k}_i_a", p["i"]))]),
         f"# trips (core_ref: the core from {REF_V0} V at {REF_SLOPE * 1e-3:g} mV/us up to {REF_TOP} V and back "
         f"down), VSTO where DET crosses V(VSTO) / 2\n",
         lines([("d1_rise_v", d1), ("d1_fall_v", r["d1f"]), ("d2_rise_v", d2), ("d2_fall_v", r["d2f"])]),
@@ -402,17 +494,25 @@ def extract(root, out, vdd, temp, corner, pool, header, netlist):
                           for x in ((f"d{k}_lag_{j}_slope_vps", s), (f"d{k}_lag_{j}_v", l[f"d{k}"] - dk))]))
     txt.append("# the hand-over bench's conditions; the run's end and its longest time\n")
     txt.append(lines([("ho_start_below_d1_v", HO_BELOW_D1), ("ho_arm_below_d1_v", HO_ARM_BELOW_D1),
-                      ("t_hold_s", 1e-6), ("t_max_s", 1.0)]))
+                      ("d2_start_below_d2_v", D2_START_BELOW), ("t_hold_s", 1e-6), ("t_max_s", 1.0)]))
     path = os.path.join(out, "params.txt")
     with open(path, "w") as f:
         f.write("".join(txt))
     figs = dict(f_ck_khz=f_ck / 1e3, c_pump_pf=charge["c_pump"] * 1e12, q_pass_pc=q_pass * 1e12,
                 q_load_pc=q_load * 1e12, d1_v=d1, d2_v=d2, d1f_v=r["d1f"], d2f_v=r["d2f"],
                 i_pump_1v0_na=_interp([p["v"] for p in pumps], [p["i"] for p in pumps], 1.0) * 1e9,
-                i_drain_max_na=max(p["i"] for p in drains) * 1e9)
+                i_drain_max_na=max(p["i"] for p in drains) * 1e9,
+                i_drain1_max_na=max(p["i"] for p in drains1) * 1e9,
+                drain_top_below_d1_mv=(d1 - drains[-1]["v"]) * 1e3,
+                drain1_top_below_d2_mv=(d2 - drains1[-1]["v"]) * 1e3)
     for s, l in zip(LAG_SLOPES, lags):
         figs[f"d1_lag_{s:g}vps_mv"] = (l["d1"] - d1) * 1e3
     return path, figs
+
+
+def left_out(level, det):
+    """The parameter file's note on a table cut short by a detector that rose in a hold."""
+    return "" if level is None else f"; {det} rose in the hold at {level:.4f} V and over it (over its settled trip)"
 
 
 def _interp(x, y, u):
@@ -444,6 +544,8 @@ def main(argv):
     if "--pump" in argv:
         return pump_curve(root, header, netlist, out, vdd)
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        # the longest run first: the 10 nF hand-over takes some 4 minutes of one core at tt
+        ho10 = None if only_params else pool.submit(handover10n, Runner(root, header, netlist, out), root)
         ho = None if only_params else pool.submit(handover, Runner(root, header, netlist, out), root)
         path, figs = extract(root, out, vdd, temp, corner, pool, header, netlist)
         for k, v in figs.items():
@@ -452,6 +554,7 @@ def main(argv):
         if only_params:
             return 0
         t_tr, d1_tr, _ = ho.result()
+        h10 = ho10.result()
     # the model's hand-over from the bench's start: D1 - 0.3 V and D1 - 0.1 V of the bench's own D1 (its copy of
     # the core, the same ramp as core_ref), the model's detectors at their own trips
     d1_m = figs["d1_v"]
@@ -465,6 +568,21 @@ def main(argv):
     print(f"t_load_model_us = {t_mod:.6g}")
     print(f"err_pct = {abs(t_mod - t_tr) / t_tr * 100:.4g}")
     print(f"t_ready_10nf_ms = {t_10n / 1e3:.6g}")
+    # the 10 nF hand-over at D2 from the bench's start: as far under the model's D2 (core_ref) as the bench's
+    # start lies under its own D2 (its copy of the core, the same ramp)
+    d = model(root, path, "d2", {"d2_start_below_d2_v": h10["d2_v"] - h10["vst_v"]})
+    what = "the model's 10 nF hand-over at D2"
+    t_d2 = printed(d, "t_load_ms", what)
+    print(f"d2_handover10n_v = {h10['d2_v']:.6g}")
+    print(f"vst_handover10n_v = {h10['vst_v']:.6g}")
+    # VSTO's peak, where the load closes
+    print(f"vsto_max_handover10n_v = {h10['vsto_max_v']:.6g}")
+    print(f"vsto_max_d2_model_v = {printed(d, 'vsto_max_v', what):.6g}")
+    print(f"load_periods_transistors = {h10['load_periods']:.6g}")
+    print(f"load_periods_model = {printed(d, 'load_periods', what):.6g}")
+    print(f"t_load_10nf_d2_transistors_ms = {h10['t_load_ms']:.6g}")
+    print(f"t_load_10nf_d2_model_ms = {t_d2:.6g}")
+    print(f"err_10nf_d2_pct = {abs(t_d2 - h10['t_load_ms']) / h10['t_load_ms'] * 100:.4g}")
     return 0
 
 

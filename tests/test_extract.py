@@ -3,13 +3,17 @@ simulator): the trips of a ramp, the pump's own capacitance from a charge-up, th
 deck's numbers and a bench's printed figures. Each is tight enough to catch a factor of 2, a swapped edge or a sign."""
 
 import math
+import os
+import re
 
 import pytest
 
-from narkick.extract import (RunError, c_pump_from_charge, event_charges, fill, main, printed, ramp_trips)
+from narkick.extract import (STRAP, RunError, c_pump_from_charge, drain_table, event_charges, fill, handover10n,
+                             left_out, left_state, main, printed, ramp_trips, state_nodes)
 from narkick.measure import MeasureError
 
 US = 1e-6
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 def grid(t_end, step):
@@ -121,6 +125,52 @@ def test_event_charges_no_edge():
         event_charges(w, 5 * US, 20 * US)
 
 
+# ---- the drain's tables ----
+
+def test_drain_table():
+    """Holds in any order come back rising in level; the table ends under the lowest level that gave no figure (a
+    detector rose there), even where a hold over it gave one."""
+    p = {v: dict(v=v, i=v * 1e-8) for v in (1.15, 1.20, 1.21, 1.215, 1.22)}
+    pts, over = drain_table([(1.21, p[1.21]), (1.15, p[1.15]), (1.20, p[1.20]), (1.215, p[1.215])])
+    assert [x["v"] for x in pts] == [1.15, 1.20, 1.21, 1.215] and over is None
+    pts, over = drain_table([(1.22, p[1.22]), (1.21, p[1.21]), (1.215, None), (1.15, p[1.15]), (1.218, None)])
+    assert [x["v"] for x in pts] == [1.15, 1.21] and over == 1.215
+    assert left_out(None, "DET2") == ""
+    assert "DET2 rose in the hold at 1.2150 V" in left_out(1.215, "DET2")
+
+
+def test_state_nodes(tmp_path):
+    """The detectors' nodes Z and Y as each netlist spells them: the schematic core's subcircuits (x2 det1, x3 det2)
+    or the extracted core's flat names; a core with neither, or no core, fails."""
+    sch = tmp_path / "sch.spice"
+    sch.write_text(".subckt det1 VSTO DET\nM1 Z Y VSTO VSTO p\n.ends\n.subckt core VSTO VSS STRAP DET1 DET2\n"
+                   "x2 VSTO VSS N5 VREF VOK K PB BVB DET1 det1\n"
+                   "x3 VSTO VSS N5 VREF VOK K PB BVB STRAP DET2 det2\n.ends\n")
+    assert state_nodes(str(sch)) == {"det1_z": "xcore.x2.z", "det1_y": "xcore.x2.y", "det2_z": "xcore.x3.z",
+                                     "det2_y": "xcore.x3.y"}
+    ext = tmp_path / "ext.spice"
+    ext.write_text(".subckt core VSTO VSS STRAP DET1 DET2\nX0 x2_y x2_z VSTO VSTO p\nX1 x3_y x3_z VSS VSS n\n.ends\n")
+    assert state_nodes(str(ext)) == {"det1_z": "xcore.x2_z", "det1_y": "xcore.x2_y", "det2_z": "xcore.x3_z",
+                                     "det2_y": "xcore.x3_y"}
+    bad = tmp_path / "bad.spice"
+    bad.write_text(".subckt core VSTO VSS STRAP DET1 DET2\nX0 a b VSTO VSTO p\n.ends\n")
+    with pytest.raises(RunError, match="not found"):
+        state_nodes(str(bad))
+    bad.write_text(".subckt ring VIN VSS\n.ends\n")
+    with pytest.raises(RunError, match="no .subckt core"):
+        state_nodes(str(bad))
+
+
+def test_left_state():
+    """The detector that left the state set for the hold's operating point, read at its last sample."""
+    w = {"v(vsto)": [1.2, 1.2], "v(det1)": [0.0, 1.19], "v(det2)": [0.0, 0.0]}
+    assert left_state(w, 0) == "DET1 rose to 0.99 of VSTO"
+    w = {"v(vsto)": [1.2, 1.2], "v(det1)": [1.2, 0.01], "v(det2)": [0.0, 0.0]}
+    assert left_state(w, 1) == "DET1 fell to 0.01 of VSTO"
+    w = {"v(vsto)": [1.2, 1.2], "v(det1)": [1.2, 1.2], "v(det2)": [0.0, 0.63]}
+    assert left_state(w, 1) == "DET2 rose to 0.53 of VSTO"
+
+
 # ---- the decks and the benches' printed figures ----
 
 def test_fill():
@@ -131,6 +181,7 @@ def test_fill():
         fill("V1 a 0 @v@ @r@", {"v": 1.0}, "deck")
     with pytest.raises(RunError, match="have no place"):
         fill("V1 a 0 @v@", {"v": 1.0, "r": 2.0}, "deck")
+    assert fill(".nodeset v(@n@)=@v@", {"n": "xcore.x2_z", "v": 0.5}, "deck") == ".nodeset v(xcore.x2_z)=0.5"
 
 
 def test_printed():
@@ -139,12 +190,32 @@ def test_printed():
     log = "d1_v                =  1.122567e+00\nperiods = 130\nd1_v = 1.12257\n"
     assert printed(log, "d1_v", "bench") == pytest.approx(1.122567, abs=1e-9)
     assert printed(log, "periods", "bench") == 130
+    assert printed("v_max               =  1.221663e+00 at=  4.106153e-03\n", "v_max", "bench") == 1.221663
     with pytest.raises(RunError, match="no line 't_load_us = number'"):
         printed(log, "t_load_us", "bench")
     with pytest.raises(RunError, match="disagree"):
         printed("x = 1.0\nx = 1.1\n", "x", "bench")
     with pytest.raises(RunError, match="not a number"):
         printed("x = 1.0\nx = withheld\n", "x", "bench")
+
+
+def test_handover10n_deck():
+    """The 10 nF hand-over runs as bench/handover10n.sp after its title, its strap at the model's and every other line
+    as the bench has it; its figures come from the run's log."""
+    class Runner:
+        def run(self, name, body):
+            self.name, self.body = name, body
+            return "dir", ("d2_v = 1.22763\nvst_v = 1.19763\nt_rel_us = 198.5\n"
+                           "vsto_max_v          =  1.221663e+00 at=  4.106153e-03\n"
+                           "t_load_ms = 5.1805\nload_periods = 1042.6\n")
+    r = Runner()
+    got = handover10n(r, ROOT)
+    assert got == {"t_load_ms": 5.1805, "load_periods": 1042.6, "d2_v": 1.22763, "vst_v": 1.19763, "t_rel_us": 198.5,
+                   "vsto_max_v": 1.221663}
+    bench = open(os.path.join(ROOT, "bench", "handover10n.sp")).read().split("\n", 1)[1]
+    assert r.name == "handover10n"
+    assert re.findall(r"^\.param strap=(\d)", r.body, re.M) == [str(STRAP)]
+    assert re.sub(r"^\.param strap=\d", "", r.body, flags=re.M) == re.sub(r"^\.param strap=\d", "", bench, flags=re.M)
 
 
 def test_main_needs_signoff(monkeypatch):

@@ -138,15 +138,18 @@ pin states of the narkick datasheet). There is no clocked logic, so there is no 
 
 model/narkick.sv is a real-number SystemVerilog model of the IP at one corner, run in Verilator (`--binary
 --timing`). It reads like its equations: C dV/dt = [ck] I_pump(V) - I_drain(V) - [pass] V / R_B - [load] V / R_L
-on VSTO, with C = C_STO + [ck] C_pump + [pass] C_B + [load] C_L; each detector rises at its trip plus a lag read at
+on VSTO, with C = C_STO + [ck] C_pump + [pass] C_B + [load] C_L and I_drain the blocks' drain with DET1 low or with
+DET1 high (the second holds the detectors' draw near D2, R18); each detector rises at its trip plus a lag read at
 VSTO's present slope and falls at its falling trip; each switch that closes shares charge, V <- (C V + C_x V_x -
 Q_x) / (C + C_x), charge conserved. Its parameters come from block runs at the corner that signoff sets
 (narkick/extract.py, decks in bench/model/, every run made afresh): the ring's f_ck and the pump's current at 13
 held levels of VSTO (ring and pump alone), the pump's own charge C_pump from a charge-up of 50 pF (Design failures,
 model entry M1), the core's trips and lags on ramps of 0.01-10 mV/us, the drain of ring, psc, core and switches
-below D1, and the charge Q_x that each switch event takes from VSTO (entry M2). The command bench `model` runs them,
-then the transistor hand-over (bench/handover.sp, 50 pF, 1.2 V strap) and the model from the same start, and prints
-err_pct and the model's 10 nF cold start, t_ready_10nf_ms.
+held from operating points below D1 (DET1 low) and between D1 and D2 (DET1 high, the pass switch closed; entries
+M6, M7), and the charge Q_x that each switch event takes from VSTO (entry M2). The command bench `model` runs them,
+then the transistor hand-overs (bench/handover.sp, 50 pF, and bench/handover10n.sp, 10 nF from D2 - 30 mV with the pass
+switch closed; both at the 1.2 V strap) and the model from the same starts, and prints err_pct, err_10nf_d2_pct and
+the model's 10 nF cold start, t_ready_10nf_ms.
 
 ## What
 
@@ -171,7 +174,7 @@ make test       # what CI runs: netlists, layout, the model and its checks, pyte
 make model      # the real-number model (model/, Verilator) -> build/model/; make model-check runs its closed-form checks
 make crossings  # the crossing runs outside CI (bench/crossings.toml; results in doc/crossings.md)
 make plots      # the datasheet's plots outside CI (bench/plots.toml, then doc/plots.py; matplotlib from requirements-doc.txt)
-make model-example  # the model on model/params_tt.txt: the 50 pF hand-over and cold start, the 10 nF cold start
+make model-example  # the model on model/params_tt.txt: the 50 pF hand-over and cold start, the 10 nF cold start and hand-over at D2
 make block B=pump WITH=ring CORNER=ss TEMP=0 VDD=0.4   # one block bench (bench/block/), its own run folder
 ```
 

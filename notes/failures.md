@@ -1191,6 +1191,54 @@ strap, 345.2 us in every attempt (its D1 1.1226 V).
   ended after 42 minutes of CPU and was stopped. Open: a load charge read against the drain on both sides of the
   edge, and a switch-event run bounded by ring periods at 0.6 V.
 
+### M6. The drain holds fired DET1 at D1 - 20 mV on the fifth core (fixed: holds from operating points)
+- Symptom: run M8 (`signoff sim signoff/narkick.toml model --corner tt` on commit a98357f, the fifth core, extracted)
+  stopped at `drain_1p132: DET1 rose to 1.00 of VSTO in the hold at 1.132 V (DR8)`: the hold at D1 - 20 mV (D1
+  1.1519 V from core_ref).
+- Cause: the holds came from 0 V at 50 mV/us; after such an approach and a stop the fifth core's bias takes
+  milliseconds to settle and the trips read 20-30 mV low meanwhile. The same approach also read the drain of an
+  unsettled core: run M8's holds at 0.3, 0.552, 0.852 and 1.052 V gave 0.19, 1.31, 3.26 and 6.88 nA, the same levels
+  held from an operating point (run M9, by hand with narkick.extract's decks on M8's header and netlist) 0.05, 0.76,
+  4.13 and 8.22 nA.
+- Fix: bench/model/drain_hold.sp starts from an operating point at the level, the core's settled state (as
+  bench/handover10n.sp starts). Tried on the way (M9): VSTO from the operating point at D2 - 30 mV up to D2 - 8 mV at
+  1 V/s with the ring stopped, then the ring: 26.7 nA over ring periods 5-10 rising to 27.3 nA over 50-60, against
+  27.6 nA from the operating point at D2 - 8 mV, in 15 minutes of one core (the deck's 50 ns step over the 22 ms ramp);
+  not kept.
+- Run M10 (the model bench with the holds from operating points, the detectors' outputs set by .ic) stopped at
+  `drain1_1p2176: DET2 rose to 0.51 of VSTO in the hold at 1.218 V`, the hold at D2 - 10 mV, which in M9 held with
+  19.8 nA: inside a hysteresis band the operating point has both solutions, the outputs do not reach back to the
+  nodes that hold a detector's state, and Newton's path chose (in M10 after a failed dynamic gmin stepping). The
+  decks now set each detector's second-stage nodes Z and Y as well (.nodeset; narkick/extract.py names them as the
+  netlist spells them, xcore.x3.z in the schematic core, xcore.x3_z in the extracted one, since a name that the
+  netlist lacks stops ngspice on a .nodeset syntax error). With them the hold at D2 - 10 mV gave 19.83 nA, D2 - 8 mV
+  27.64 nA, and DET2 rose at D2 - 7 mV and over, as in M9.
+- Run M11 then stopped at the parameter file: the load-on's charge came out -0.049 pC (the switch gives charge to
+  VSTO; its window's mean current 0-5 us after DET2's edge is -19.6 nA), outside the file's 0-1 nC. The range is now
+  -1..1 nC.
+
+### M7. The drain between D1 and D2, and the 10 nF hand-over at D2 (row model_10nf_d2; attempt 1, met)
+- The model took its drain from holds below D1 alone, held at its last value above D1, so it had no term for the
+  detectors' second stage near D2 (R18; core entry 45). Now I_drain = [not DET1] I_drain0(V) + [DET1] I_drain1(V):
+  drain1 is held with DET1 high and the pass switch closed, less the current that the switch passes to R_B (the
+  model's own), at D1 and at D2 - 30, 20, 15, 10, 8, 6 and 4 mV; the levels less than 10 mV under a trip may lie over
+  the detector's settled trip, and the table ends under the first at which the detector rose. The model's +case=d2
+  mirrors bench/handover10n.sp (10 nF, C_B and C_L 200 pF, from D2 - 30 mV with the pass switch closed and the ring
+  running), and the model bench runs that bench on the same header and netlist.
+- Run M13 (`signoff sim signoff/narkick.toml model --corner tt`, 308 s wall, 4 runs at once): drain1 11.0 nA at D1,
+  12.4 at D2 - 30 mV, 13.8 at D2 - 15 mV, 19.8 at D2 - 10 mV, 27.6 at D2 - 8 mV, DET2 up at D2 - 6 mV (the drain below
+  D1: 10.6 nA at D1 - 20 mV, 21.5 at D1 - 10 mV, DET1 up at D1 - 7 mV). The transistors (D2 1.22829 V, released at
+  1.19829 V) closed the load 3.90957 ms (786.6 ring periods) after the release, VSTO's peak 1.22166 V (D2 - 6.6 mV);
+  the model (D2 1.22763 V) in 4.43302 ms (899.3 periods): err_10nf_d2_pct 13.39 (row at most 20: met). The model's
+  peak, 1.2232 V (D2 - 4.4 mV), is now taken at each step's end before a switch shares (M13 printed 1.2226 V, the
+  step before). With drain1 set to the drain below D1 (the model before this entry, on M13's parameters) 4.772 ms,
+  22.1 %.
+- What is left: the model's D2 trips at its lag for 10 V/s (-4.4 mV; the table is held under its slowest slope),
+  where the transistors, nearer their settled trip (7-8 mV under D2), closed 2.2 mV lower and so skipped the
+  steepest part of the drain; a lag point at 0 V/s from the holds' settled trip is the lever. M13's other figures:
+  err_pct 21.46 (50 pF hand-over: transistors 306.857 us, model 241.011 us; with drain1 set to the drain below D1,
+  247.5 us), t_ready_10nf_ms 76.82 (78.48 without drain1).
+
 ## CI cost
 
 Attempts to cut the CPU time of the ring-driven sign-off benches without moving their figures. Each was run on

@@ -34,3 +34,4 @@ Parameter files of the real-number model whose answer is known in closed form, f
 - model_passon_q.txt: as model_passon_cb0.txt, the switching taking 5 pC: V1 = (50 pC - 5 pC) / 60 pF = 0.75 V.
 - model_passon_cbv.txt: 50 pF at D1 = 1.0 V shares with C_B = 50 pF, decayed from 0.5 V through R_B for 250 us: V1 = 0.6516 V.
 - model_thevenin_rb.txt: after the pass-on (V1 = 1.0 V), Thevenin 1.6 V behind 8 MOhm (pump || R_B) into 60 pF to D2 + lag = 1.45 V: t_load - t_pass = 480 us ln 4 = 665.4 us.
+- model_drain1.txt: 100 nA into 50 pF; under D1 = 1.0 V a 10 nA drain: t_pass = 50 pC / 90 nA = 555.6 us; with DET1 high the drain rises 400 nS through 40 nA at D1 and 80 nA at D2 = 1.1 V (no C_B, R_B 10 TOhm): t_load - t_pass = (50 pF / 400 nS) ln(60 / 20) = 137.3 us.
