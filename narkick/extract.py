@@ -79,8 +79,11 @@ EVENT_SPAN, EVENT_BASE = 5e-6, 20e-6               # s: each event's window, +/-
 # the drain rose near each: 10.6 nA at D1 - 20 mV, 21.5 nA at D1 - 10 mV; 13.8 nA at D2 - 15 mV, 27.6 nA at D2 - 8 mV
 DRAIN_BELOW_D1 = (None, 0.6, 0.3, 0.1, 0.02, 0.01, 0.007, 0.004)
 DRAIN1_BELOW_D2 = (0.03, 0.02, 0.015, 0.01, 0.008, 0.006, 0.004)
-NEAR_TRIP = 0.01             # V: a hold less than this under its detector's slow-ramp trip may lie over the settled
-                             # trip; where the detector rises there, the table ends under that level
+NEAR_TRIP = 0.025            # V: a hold less than this under its detector's slow-ramp trip may lie over the settled
+                             # trip; where the detector rises there, the table ends under that level. With the
+                             # second stage at L 16 (core entry 45, attempt 6) the settled trips lie 15 mV (D1) and
+                             # 12 mV (D2) under the 0.03 mV/us trips (probe run T25, schematic, tt 27 C), and DET1
+                             # rose in the hold at D1 - 10 mV (run M15)
 DRAIN_PERIODS, DRAIN_FROM, DRAIN_TO = 60, 40, 60
 C10N = 10e-9                 # F: the product's storage capacitor; C_B and C_L at 2 % of it
 D2_START_BELOW = 0.03        # V: the 10 nF hand-over at D2 starts this far under D2 (bench/handover10n.sp)
