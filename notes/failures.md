@@ -1281,6 +1281,14 @@ strap, 345.2 us in every attempt (its D1 1.1226 V).
   steepest part of the drain; a lag point at 0 V/s from the holds' settled trip is the lever. M13's other figures:
   err_pct 21.46 (50 pF hand-over: transistors 306.857 us, model 241.011 us; with drain1 set to the drain below D1,
   247.5 us), t_ready_10nf_ms 76.82 (78.48 without drain1).
+- On the core of core entry 45's attempt 6 (the second stage at L 16, whose settled trips lie 12-15 mV under the
+  slow-ramp trips, probe run T25): run M15 (signoff sim model at tt on e2f604c's parent) stopped at
+  `drain_1p1496: DET1 rose to 0.53 of VSTO in the hold at 1.15 V (DR8)`, the hold at D1 - 10 mV, which was not
+  counted as near its trip. NEAR_TRIP (the levels that may lie over the settled trip) is now 25 mV. Run M16 (the
+  same at e2f604c, extracted core, 397 s wall, 4 runs at once): the tables end at D1 - 20 mV (12.1 nA at most) and
+  D2 - 15 mV (21.4 nA); the transistors closed the 10 nF hand-over 694.6 ring periods after the release (D2
+  1.2366 V, VSTO's peak 1.2263 V), the model within err_10nf_d2_pct 17.78 (row met); err_pct 31.26 (transistors
+  333.46 us, model 229.21 us: model_agreement still missed), t_ready_10nf_ms 77.56.
 
 ## CI cost
 
