@@ -94,10 +94,10 @@ foreach k {1 2} {
   MPH0_@  pfet_01v8_lvt 1    16   1  HZ_@  DT_@  MPH_@ VSTO
   MPH1_@  pfet_01v8_lvt 1    16   1  MPH_@ DT_@  VSTO  VSTO
   MHS_@   pfet_01v8     0.42 0.5  1  Z_@   Y_@   HZ_@  VSTO
-  MP2A_@  pfet_01v8_lvt 0.42 8    1  Y_@   Z_@   YP_@  VSTO
-  MP2B_@  pfet_01v8_lvt 0.42 8    1  YP_@  Z_@   VSTO  VSTO
-  MN2A_@  nfet_01v8     0.42 8    1  Y_@   Z_@   YA_@  VSS
-  MN2B_@  nfet_01v8     0.42 8    1  YA_@  Z_@   YN_@  VSS
+  MP2A_@  pfet_01v8_lvt 0.42 6    1  Y_@   Z_@   YP_@  VSTO
+  MP2B_@  pfet_01v8_lvt 0.42 6    1  YP_@  Z_@   VSTO  VSTO
+  MN2A_@  nfet_01v8     0.42 6    1  Y_@   Z_@   YA_@  VSS
+  MN2B_@  nfet_01v8     0.42 6    1  YA_@  Z_@   YN_@  VSS
   MNV_@   nfet_01v8     0.42 0.5  1  YN_@  BVB   VSS   VSS
   MPV_@   pfet_01v8_lvt 0.42 0.5  1  Y_@   BVB   VSTO  VSTO
   MI1P_@  pfet_01v8     0.84 1    1  DET@  Y_@   VSTO  VSTO

@@ -13,15 +13,16 @@
 * MZL (LVT W 4 L 1, gate on VSS): holds Z low while the tail is off (power-up).
 * Hysteresis: MPH, a third mirror unit, feeds Z through MHS while Y is low (DET high): D1 falls about 80 mV
 *   under its rising trip.
-* Second stage: an inverter on Z (MP2A/MP2B LVT, MN2A/MN2B, each side W 0.42 L 16 as two L 8 in series: Z swings
+* Second stage: an inverter on Z (MP2A/MP2B LVT, MN2A/MN2B, each side W 0.42 L 12 as two L 6 in series: Z swings
 *   from S to VSTO, so Y needs no current reference). Near a trip on a slow ramp Z crosses this stage's threshold
 *   slowly, and the stage then conducts from VSTO; at 0.3 V it may take only what the pump leaves after R_B. With
-*   L 2 on each side the core drew 172 nA at D2 (R18: the 10 nF hand-over stood there); L 16 cuts that current 8
+*   L 2 on each side the core drew 172 nA at D2 (R18: the 10 nF hand-over stood there); L 12 cuts that current 6
 *   times and keeps the threshold near mid-rail, where a current-limited pull-up put it at MN2's threshold (0.5 V)
-*   and let DET1 fire on a half-decided Z and chatter at sf 0 C (Design failures, core entry 45). L 16 on N also
-*   holds MN2's leak, with Z at S (0.1-0.3 V at 70 C), far under MP2A's pull-up. MNV opens the pull-down only once
-*   BVB is high; MPV (LVT) holds Y at VSTO while BVB is low. BVB is dref's rail-to-rail copy of its bias
-*   comparator BV, which stands at some 0.6 VSTO in some 0 C samples. CY (10 fF) lifts Y with VSTO.
+*   and let DET1 fire on a half-decided Z and chatter at sf 0 C. L 16 lagged so much that VPSC passed 1.8 V in the
+*   typical hand-over at the 0.9 V strap (Design failures, core entry 45). L 12 on N also holds MN2's leak, with Z
+*   at S (0.1-0.3 V at 70 C), far under MP2A's pull-up. MNV opens the pull-down only once BVB is high; MPV (LVT)
+*   holds Y at VSTO while BVB is low. BVB is dref's rail-to-rail copy of its bias comparator BV, which stands at
+*   some 0.6 VSTO in some 0 C samples. CY (10 fF) lifts Y with VSTO.
 * Output: MI1P/MI1N drive DET; MDL (LVT W 1 L 1 x 2, gate on VSS) and CDET (13.5 fF) hold DET low under 0.3 V,
 *   where the 50 mV/us power-up ramp couples through MI1P's drain (pwrup_ratio, R3).
 
@@ -41,13 +42,13 @@ XMPH0 HZ DT MPH1 VSTO sky130_fd_pr__pfet_01v8_lvt L=16 W=1 nf=1 ad=0.29 as=0.29 
 XMPH1 MPH1 DT VSTO VSTO sky130_fd_pr__pfet_01v8_lvt L=16 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 XMHS Z Y HZ VSTO sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
 * second stage
-* MP2A: W 0.42 L 16 (two L 8 in series) and MN2A/MN2B: W 0.42 L 8 each (L 16): S8's inverter (L 2 both sides),
-* 8 times longer on each side, so that its threshold on Z stays near mid-rail and its crowbar current at that
-* threshold falls some 8 times: the core's peak draw 31 nA before D2 at tt 27 C (172 nA with L 2), probe run T25
-XMP2A Y Z YP VSTO sky130_fd_pr__pfet_01v8_lvt L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
-XMP2B YP Z VSTO VSTO sky130_fd_pr__pfet_01v8_lvt L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
-XMN2A Y Z YA VSS sky130_fd_pr__nfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
-XMN2B YA Z YN VSS sky130_fd_pr__nfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
+* MP2A/MP2B: W 0.42 L 12 (two L 6 in series) and MN2A/MN2B: W 0.42 L 6 each (L 12): S8's inverter (L 2 both
+* sides), 6 times longer on each side, so that its threshold on Z stays near mid-rail and its crowbar current at
+* that threshold falls some 6 times: the core's peak draw 37.6 nA before D2 at tt 27 C (172 nA with L 2), probe T26
+XMP2A Y Z YP VSTO sky130_fd_pr__pfet_01v8_lvt L=6 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
+XMP2B YP Z VSTO VSTO sky130_fd_pr__pfet_01v8_lvt L=6 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
+XMN2A Y Z YA VSS sky130_fd_pr__nfet_01v8 L=6 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
+XMN2B YA Z YN VSS sky130_fd_pr__nfet_01v8 L=6 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
 XMNV YN BVB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
 XMPV Y BVB VSTO VSTO sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
 * CY: 2.24 x 2.24 um = 10 fF

@@ -153,11 +153,12 @@ takes 42 nA through the closed pass switch, so VSTO stood at D2 with Z mid-rail 
 core entry 45). The budget: the core may add at most some 40 nA over its idle draw near a trip.
 
 An inverter's threshold is set by the ratio of its two sides and its crowbar current by their strength, so each
-side is now W 0.42 L 16 (two L 8 in series): the ratio of S8's stage, a strength 8 times less. T25 (as T24, this
-design): the core's peak draw 22.1 nA before D1 and 31.4 nA before D2 at tt 27 C (100.9 nA at ff 70 C, 586 nA
-with L 2), the DC trips 1.145 V and 1.224 V (L 2: 1.146 V and 1.224 V). The cost is Z's load: 13.4 um2 of gate
-(some 110 fF) against 2.5 um2, so the first stage's slew on a decided Z falls some 3 times and the lag grows (the
-typical 50 pF hand-over closes later; README, results).
+side is now W 0.42 L 12 (two L 6 in series): the ratio of S8's stage, a strength 6 times less. T26 (as T24, this
+design): the core's peak draw 26.0 nA before D1 and 37.6 nA before D2 at tt 27 C (121 nA at ff 70 C, 586 nA with
+L 2), the DC trips 1.145 V and 1.224 V (L 2: 1.146 V and 1.224 V). The cost is Z's load: 10.1 um2 of gate (some
+85 fF) against 2.5 um2, so the first stage's slew on a decided Z falls and the lag grows. L 16 a side (T25: 31.4 nA
+before D2) lagged further: in its sign-off run S17 the typical hand-over at the 0.9 V strap closed the load with
+VSTO at 1.278 V, and VPSC reached 1.808 V, over the row's 1.8 V; L 12 gives 1.224 V and 1.466 V there.
 
 Limiting the current instead (attempt 5: MPL, an LVT PMOS on PB over MP2A, some 12 nA) moved the threshold to where
 MN2 carries MPL's current, Z near 0.5 V: in weak inversion a threshold moves only n VT ln k for k times the
