@@ -8,7 +8,7 @@ narkick: crossing runs), the findings of the review of the plan's stage 4 and 5 
 review of the third landing (R10-R12, R15), the fourth design's findings on its sign-off runs (R16, R17) and the hand-over's stall at D2 (R18), and each finding of the fourth design's own reviewer (V1-V9), with the
 failing case, its severity, the fix or the reason for none, and the bench, row or run that covers it with its latest
 result. Severity: **high** breaks a locked row or overstresses a device; **medium** makes a figure untrustworthy or
-hides a failure; **low** costs time or clarity. Results are from the sign-off run S8 (the README names it; S6 is the run of the fourth core before its start-up change) unless another run is named;
+hides a failure; **low** costs time or clarity. Results are from the sign-off run S19 (the README names it; S8 is the run of the fourth core before its second stage was lengthened, S6 the run before its start-up change) unless another run is named;
 S5 is the run of the third core design, S2 that of the second. Rows DR1-X6 keep the results of the run they name; where a later
 design changed what they cover, the fourth design's rows below say so.
 
@@ -175,7 +175,7 @@ design changed what they cover, the fourth design's rows below say so.
      - Planted circuit fault d1_ratio_as_d2 (tests/faults/d1_ratio_as_d2.patch): D1's MR at D2's 34 units in det1.spice and the drawing, as if det1 had been copied from det2
      - (fault)
      - signoff's faults check applies it to a copy and reruns d2_above_d1, which must fail; D1's trip is the model's parameter d1_v (narkick/extract.py's core_ref), so the model moves with it
-     - S8: caught, d2_above_d1 -0.15 to 0.17 mV at the ten points, D1 at tt moved from 1.163 to 1.238 V (0 C) and from 1.168 to 1.259 V (70 C): the model's d1_v moves with it. In S6 and S7 it went unjudged: a det run of the patched copy passed det's 4 and then 8 minutes (the hold runs, now bench/dethold.sp, which the faults do not rerun; Design failures, CI cost). No model run with the fault was made
+     - S19: caught, d2_above_d1 -0.57 to 0 mV at the ten points, D1 at tt moved from 1.159 to 1.232 V (0 C) and from 1.171 to 1.262 V (70 C): the model's d1_v moves with it. In S6 and S7 it went unjudged: a det run of the patched copy passed det's 4 and then 8 minutes (the hold runs, now bench/dethold.sp, which the faults do not rerun; Design failures, CI cost). No model run with the fault was made
    * - P1
      - Start-up at 0.3 V, ss 0 C takes 1117 us (found in the plot run P1): no row covers 0.3 V at the corners, whose rows run 0.4-0.6 V
      - medium
@@ -220,89 +220,89 @@ design changed what they cover, the fourth design's rows below say so.
      - V_REG above D2 and the 1.45 V peak cannot both hold at the stage-4 trips: D1 1.30 V + (D2 - D1) 0.11 + 0.04 + ripple 0.05 = 1.50 V
      - high
      - the fourth core design: D1 <= 1.25 V at every corner at the 1.2 V strap (MT 20 units against MR 16, re-centred, V7), D2 - D1 nominal 65-80 mV from a ratio (MR 34 against 16); V_REG belongs to the boost stage (stage 5)
-     - det at the ten det points; S8: D1 0.802-0.901 V (0.9 V strap) and 1.091-1.239 V (1.2 V strap) at the ten det points, extracted; D2 - D1 65.7-91.2 mV ; D2 - D1 is PTAT (n VT ln 2.125 x 8/3): 65-80 mV cannot hold at both 0 and 70 C (listed: d21_window)
+     - det at the ten det points; S19: D1 0.805-0.903 V (0.9 V strap) and 1.087-1.242 V (1.2 V strap) at the ten det points, extracted; D2 - D1 63.9-90.7 mV; D2 - D1 is PTAT (n VT ln 2.125 x 8/3): 65-80 mV cannot hold at both 0 and 70 C (listed: d21_window)
    * - PR5
      - The lag target at 1 mV/us misses the 0.6 V ramp on 50 pF: the pump lifts 50 pF at 45-50 mV/us at ss 0 C, 0.6 V
      - high
      - one lag row at the fastest ramp (d1_lag, 50 mV/us, <= 100 mV) and a current-limited pump feed (0.6 V current at most 3x the 0.4 V one)
-     - dethold's d1_lag_mv; S8: 400 mV at tt 0 C, ss 0 C, ss 70 C and sf 70 C, DET1 not risen within the 120 us run at the six others (pending) ; three attempts recorded (Design failures, core entries 38-40); the pump's feed: not merged, it made the 0.6 V runs 4 times slower (ring and pump entry 18; listed: pump_limit)
+     - dethold's d1_lag_mv; S19: 400 mV at tt 0 C and ss 70 C, DET1 not risen within the 120 us run at the eight others (pending); three attempts recorded (Design failures, core entries 38-40); the pump's feed: not merged, it made the 0.6 V runs 4 times slower (ring and pump entry 18; listed: pump_limit)
    * - R10
      - CI's cost leaves no room on a slower or smaller machine: 565 CPU-minutes of simulation in S5's clean-clone run
      - medium
      - the core copy out of every whole-IP deck (D1 from the IP's own core, bench/ip.inc), the power bench's settling at 100 periods; a looser abstol and fewer ring periods at MHz were measured and moved figures (Design failures, CI cost)
-     - user time: S5 14299 s (make test, 4 cores); S6 19971 s, S8 18171 s (.ci/run, 8 cores; S8 39.3 minutes wall): 127 %, not the 40 % asked, and some 151 minutes on 2 cores, over CI's 120 (listed: ci_cpu); the core copy's 30 % came off, but det's 300 extracted samples, the hold and lag runs (now bench/dethold.sp) and the exact period count added more; the planted faults now rerun the trips alone (28 s in S8)
+     - user time: S5 14299 s (make test, 4 cores); S6 19971 s, S8 18171 s, S19 25628 s (.ci/run, 8 cores; S19 56.3 minutes wall): 179 %, not the 40 % asked, and some 214 minutes on 2 cores, over CI's 120 (listed: ci_cpu); the core copy's 30 % came off, but det's 300 extracted samples, the hold and lag runs (now bench/dethold.sp), the exact period count and the 10 nF and mismatch cold-start rows added more; the planted faults rerun the trips alone (36 s in S19)
    * - R11
      - D2 - D1 under mismatch is set by an 8x gain and unrelated sizes: S5 87 of 300 samples under 30 mV, worst -9.1 mV
      - high
      - one tap and one VREF for both detectors, D2 - D1 from the ratio of their MR units (34 against 16): divider and reference errors are common; sigma(D2 - D1) 8.7 mV at tt 27 C (V7, 20 samples)
-     - d2_above_d1_mismatch, 300 samples, extracted; S8: 300 of 300 at or over 30 mV, 51.9 mV the least (met; S6: 296, the 4 under at sf 0 C, 0.9 V strap, where the reference came up inside D1's range: Design failures, core entries 27 and 44) ; sigma(D1) 63-69 mV at VSTO against the plan's 7 mV (listed: core_sigma_d1)
+     - d2_above_d1_mismatch, 300 samples, extracted; S19: 300 of 300 at or over 30 mV, 49.1 mV the least (met; S6: 296, the 4 under at sf 0 C, 0.9 V strap, where the reference came up inside D1's range: Design failures, core entries 27 and 44); sigma(D1) 80.8-87.9 mV at VSTO (1.2 V strap) against the plan's 7 mV (listed: core_sigma_d1)
    * - R12
      - DC and ramp trips disagree: 40 ms holds fire D1 20-150 mV under its 0.03 mV/us trip at 0 C
      - high
      - a beta-multiplier bias with R as long LVT PMOS in triode (nA at ss 0 C, a weaker temperature coefficient than an off-current); CX 0.7 -> 0.17 pF and CNB 150 -> 75 fF, so that the bias does not dip after a fast ramp (Design failures, core entry 42); the start-up lets go at a bias level set by R (core entry 44); dethold's hold figure: each hold 10 times the core's settling, read from its supply current
-     - rows d1_hold_lo, d1_hold_hi at the ten det points; S8: d1_hold_hi 1.00 and d1_hold_lo 4.7e-9 to 7.2e-6 at all ten points (met; S6: d1_hold_lo 1.00 at sf 0 C); the drain row's holds after the bench's fast power-up still fire at ss and sf 70 C, 0.9 V strap (pending: drain; core entry 43)
+     - rows d1_hold_lo, d1_hold_hi at the ten det points; S19: d1_hold_hi 1.00 and d1_hold_lo 4.0e-8 to 1.2e-6 at all ten points (met; S6: d1_hold_lo 1.00 at sf 0 C); the drain row's holds after the bench's fast power-up still fire at ss and sf 70 C, 0.9 V strap (pending: drain; core entry 43)
    * - R15
      - The model cannot be parameterised at 0 C: the down ramp finds no falling trip at ss 0 C 0.6 V
      - medium
      - falling trips at every corner (fourth design: the second stage an inverter on Z, V2)
-     - det's falling trips: S8: found at all ten points at both straps, D2's 68.6-95.9 mV above D1's; the model bench outside CI (run R15a: narkick.extract at ss 0 C 0.6 V on S6's circuits, commit 213c1a1, with the up-ramps' 200 us top of 6da811d): every block run ended on its event, the down ramp found D1 and D2 falling at 0.997 and 1.067 V (rising 1.080, 1.152 V); its transistor hand-over had not ended when this was written, so it gave no err_pct. Both runs again with the drain hold's window (Design failures, model entry M5), `python3 -m narkick.extract` with signoff's header and netlist for each point, commit 58d2764's circuits (the fourth core before the start-up of core entry 44), outside CI: R15a2 at ss 0 C 0.6 V: every block run ended (D1 1.080 V, D2 1.152 V, falling 0.997 and 1.067 V; lag 180 mV at 1 mV/us, 522 mV at 10 mV/us), the transistor hand-over t_load 76.88 us (pass_late 684.8 mV); the model refused its parameter file, since the switch-event run's load charge came out negative (q_load_c -0.146 pC, outside the file's 0-1 nC): no err_pct (1428 s of CPU); R15b at ff 70 C 0.6 V: every block run ended but the switch-event run, stopped after 42 minutes of CPU without its load closure; the transistor hand-over t_load 44.03 us (pass_late 340.4 mV); no err_pct. Both stay open under model_agreement
+     - det's falling trips: S19: found at all ten points at both straps, D2's 68.6-110.5 mV above D1's; the model bench outside CI (run R15a: narkick.extract at ss 0 C 0.6 V on S6's circuits, commit 213c1a1, with the up-ramps' 200 us top of 6da811d): every block run ended on its event, the down ramp found D1 and D2 falling at 0.997 and 1.067 V (rising 1.080, 1.152 V); its transistor hand-over had not ended when this was written, so it gave no err_pct. Both runs again with the drain hold's window (Design failures, model entry M5), `python3 -m narkick.extract` with signoff's header and netlist for each point, commit 58d2764's circuits (the fourth core before the start-up of core entry 44), outside CI: R15a2 at ss 0 C 0.6 V: every block run ended (D1 1.080 V, D2 1.152 V, falling 0.997 and 1.067 V; lag 180 mV at 1 mV/us, 522 mV at 10 mV/us), the transistor hand-over t_load 76.88 us (pass_late 684.8 mV); the model refused its parameter file, since the switch-event run's load charge came out negative (q_load_c -0.146 pC, outside the file's 0-1 nC): no err_pct (1428 s of CPU); R15b at ff 70 C 0.6 V: every block run ended but the switch-event run, stopped after 42 minutes of CPU without its load closure; the transistor hand-over t_load 44.03 us (pass_late 340.4 mV); no err_pct. Both stay open under model_agreement
    * - R16
      - Found on S6's mismatch samples: at sf 0 C the core's reference came up only at VSTO 0.70-0.80 V, with VREF overshooting, inside the 0.9 V strap's D1 range, so D1 and D2 fired together in 4 of 30 samples
      - high
      - the start-up lets go at a bias level set by R (PXC against PBV on BV), MLD/MLO at W 2 L 4 for the VOK path's headroom, MSU at L 8 (Design failures, core entry 44; drawn: layout entry L13)
-     - d2_above_d1_mismatch; S8: 300 of 300 at or over 30 mV, 51.9 mV the least; the comparator's margin at sf 0 C is 0.29 against a sigma of 0.14, and one draw of 30 with a device added fails (core entry 43's W1 probes)
+     - d2_above_d1_mismatch; S19: 300 of 300 at or over 30 mV, 49.1 mV the least; the comparator's margin at sf 0 C is 0.29 against a sigma of 0.14, and one draw of 30 with a device added fails (core entry 43's W1 probes)
    * - R17
      - Found on the drain bench at ss 70 C, 0.9 V strap: after a fast power-up the start-up's kick and two slow nodes (the sink line NR, the loads' gate DT) fire D1 in a hold under its trip
      - high
      - open: a first cut (sink line at 2 I_B, 0.3 pF on VOK; branch vref-sag) removes it there but misses the drain row at ff and fs 70 C, 1.2 V strap; not merged (Design failures, core entry 43)
-     - drain; S8: withheld at ss and sf 70 C, 0.9 V strap (pending); the other eight points 4.6-19.2 nA
+     - drain; S19: withheld at ss and sf 70 C, 0.9 V strap (pending); the other eight points 4.55-19.28 nA
    * - R18
-     - At 0.3 V the 10 nF hand-over stalls at D2: the second stage draws 130 nA over D2's last 2 mV
+     - 10 nF hand-over stalled at D2, 0.3 V: the second stage drew 172 nA (T24)
      - high
-     - open: four limited second stages failed (core entry 45)
-     - probe run T19; listed: handover_d2_stall
+     - second stage W 0.42 L 12 a side: 37.6 nA (T26); core entry 45
+     - handover10n_d2, coldstart_mismatch; S19: met, 12 of 12
    * - V1
      - Reviewer of the fourth design: power-up at 70 C, a detector tail biased before VREF stands fires DET1 on the way up
      - high
      - VOK: the tails take their bias from the VREF chain's last cell, so no tail flows before VREF stands (Design failures, core entry 34)
-     - pwrup_ratio at the ten det points; S8: pwrup_ratio 0.028-0.089 (met)
+     - pwrup_ratio at the ten det points; S19: pwrup_ratio 0.029-0.073 (met)
    * - V2
      - Reviewer: a second stage referred to S pulls down only with the tail's nA, so DET stays high after a fall at ff 70 C
      - high
      - the second stage is an inverter on Z to VSS, enabled by BV (entry 36)
-     - det's falling trips at the ten points; S8: found at all ten points at both straps, D2's 68.6-95.9 mV above D1's
+     - det's falling trips at the ten points; S19: found at all ten points at both straps, D2's 68.6-110.5 mV above D1's
    * - V3
      - Reviewer: sigma(VREF) and sigma(D1): four chain cells of W 1 L 1 devices at x 8/3 to VSTO
      - medium
      - none yet: D2 - D1 does not see it (both read one VREF); D1's spread does
-     - S8: sigma(D1) 63-69 mV at VSTO (1.2 V strap) and 48-52 mV (0.9 V strap), 30 samples a point, extracted; listed: core_sigma_d1
+     - S19: sigma(D1) 80.8-87.9 mV at VSTO (1.2 V strap) and 55.0-63.7 mV (0.9 V strap), 30 samples a point, extracted; listed: core_sigma_d1
    * - V4
      - Reviewer: the tap's share on ramps is loaded by the pair's gates (about 30 fF), so N5 sags under 3/8 VSTO and the trips lag
      - medium
      - the bottom MIM is C/3 less 30 fF (rsel)
-     - d1_lag pending (S8: 400 mV at four points, DET1 not risen within the 120 us run at the six others); the slow-ramp trips equal the holds' (S8: d1_hold_lo and d1_hold_hi met at all ten points)
+     - d1_lag pending (S19: 400 mV at two points, DET1 not risen within the 120 us run at the eight others); the slow-ramp trips equal the holds' (S19: d1_hold_lo and d1_hold_hi met at all ten points)
    * - V5
      - Reviewer: R's channel charge (1.4 pF of gate area) lags the beta multiplier on ramps
      - medium
      - CX across R: 0.7 pF (half the charge) made the bias dip after fast ramps with CNB, so it is 0.17 pF, with CNB 75 fF (entry 42); the lag stays listed
-     - d1_lag pending; S8: d1_hold_lo and d1_hold_hi met at all ten points
+     - d1_lag pending; S19: d1_hold_lo and d1_hold_hi met at all ten points
    * - V6
      - Reviewer: at ss 0 C the hold below D1 may fire once the bias settles
      - high
      - the hold figure with its count from the core's own settling (R12)
-     - d1_hold_lo at ss 0 C: S8: 9.3e-8 (met)
+     - d1_hold_lo at ss 0 C: S19: 1.2e-7 (met)
    * - V7
      - Reviewer: D1 at ff 70 C over 1.25 V with MT and MR of equal size
      - high
      - MT 20 units against MR 16 re-centres D1; at the 0.9 V strap MSS opens 5 of D2's MT units so D2 - D1 stays a ratio
-     - d1_trip_12 at the ten points; S8: D1 0.802-0.901 V (0.9 V strap) and 1.091-1.239 V (1.2 V strap) at the ten det points, extracted; D2 - D1 65.7-91.2 mV
+     - d1_trip_12 at the ten points; S19: D1 0.805-0.903 V (0.9 V strap) and 1.087-1.242 V (1.2 V strap) at the ten det points, extracted; D2 - D1 63.9-90.7 mV
    * - V8
      - Reviewer: DET couples up through the output PMOS's drain on a 50 mV/us power-up ramp under 0.3 V
      - medium
      - MDL (LVT W 1 L 1 x 2, gate on VSS) and CDET 10 fF hold DET low
-     - pwrup_ratio; S8: pwrup_ratio 0.028-0.089 (met)
+     - pwrup_ratio; S19: pwrup_ratio 0.029-0.073 (met)
    * - V9
      - Reviewer: trips read from ramps alone can hide a DC trip elsewhere; trips from holds and ramps must agree
      - medium
      - det's hold figure at D1 -/+ 30 mV (R12)
-     - rows d1_hold_lo, d1_hold_hi (bench/dethold.sp); S8: both met at all ten points
+     - rows d1_hold_lo, d1_hold_hi (bench/dethold.sp); S19: both met at all ten points

@@ -149,21 +149,18 @@ conducts from VSTO for as long as Z stays in its transition. With W 0.42 L 2 on 
 drew 107 nA at its peak before D1 and 172 nA before D2 (probe run T24: DC sweeps of VSTO over 1.05-1.36 V in
 0.1 mV steps on the core's schematic, tt 27 C, 1.2 V strap; outside the repository), against 10-13 nA 20 mV under
 each trip. At 0.3 V the pump's surplus at D2 after R_B is smaller: some 109 nA into VSTO at 1.26 V, of which R_B
-takes 42 nA through the closed pass switch, so VSTO stood at D2 with Z mid-rail (the issue's runs; Design failures,
-core entry 45). The budget: the core may add at most some 40 nA over its idle draw near a trip.
+takes 42 nA through the closed pass switch, so a stage that strong holds VSTO at D2 with Z mid-rail on 10 nF
+(Design failures, core entry 45). The budget: the core may add at most some 40 nA over its idle draw near a trip.
 
 An inverter's threshold is set by the ratio of its two sides and its crowbar current by their strength, so each
-side is now W 0.42 L 12 (two L 6 in series): the ratio of S8's stage, a strength 6 times less. T26 (as T24, this
+side is now W 0.42 L 12 (two L 6 in series): the ratio of the L 2 stage, a strength 6 times less. T26 (as T24, this
 design): the core's peak draw 26.0 nA before D1 and 37.6 nA before D2 at tt 27 C (121 nA at ff 70 C, 586 nA with
 L 2), the DC trips 1.145 V and 1.224 V (L 2: 1.146 V and 1.224 V). The cost is Z's load: 10.1 um2 of gate (some
-85 fF) against 2.5 um2, so the first stage's slew on a decided Z falls and the lag grows. L 16 a side (T25: 31.4 nA
-before D2) lagged further: in its sign-off run S17 the typical hand-over at the 0.9 V strap closed the load with
-VSTO at 1.278 V, and VPSC reached 1.808 V, over the row's 1.8 V; L 12 gives 1.224 V and 1.466 V there.
-
-Limiting the current instead (attempt 5: MPL, an LVT PMOS on PB over MP2A, some 12 nA) moved the threshold to where
-MN2 carries MPL's current, Z near 0.5 V: in weak inversion a threshold moves only n VT ln k for k times the
-current, so no size of the limit puts it back near mid-rail. DET1 then fired on a half-decided Z while the bias
-and VREF still followed a fast ramp, and chattered (sf 0 C, 0.9 V strap; core entry 45).
+85 fF) against 2.5 um2, so the first stage's slew on a decided Z falls and the lag grows: L 16 a side lagged so
+far that VPSC passed 1.8 V in the typical hand-over at the 0.9 V strap, and a limit in place of the length (an LVT
+PMOS on PB over MP2A) moves the threshold to Z near 0.5 V, where DET1 fired on a half-decided Z after fast ramps
+(core entry 45, attempts 5 and 6). In sign-off run S19 the 10 nF hand-over at D2 closes the load after 354.6 ring
+periods (0.9 V strap) and 729.6 (1.2 V strap), with 3000 allowed (row handover10n_d2).
 
 MNV and MPV take BVB, dref's inverter after SU (MBBP, MBBN; the sizes of MSUP and MSUN), which swings rail to rail:
 BV, the start-up comparator's output, stands at only 0.57-0.63 of VSTO in some 0 C samples (core entry 45).

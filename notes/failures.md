@@ -1045,6 +1045,14 @@ samples) and from `signoff sim ... det --schematic`, as named.
   361.6 us (0.9 V strap; VSTO 1.224 V, VPSC 1.466 V) and 329.1 us (1.2 V strap; 1.323 V, 1.567 V); at sf 0 C, 0.4
   V, 0.9 V strap the pass switch closed once (t_load 377.3 us); the 10 nF hand-over at D2 closed after 354.6 ring
   periods (0.9 V strap) and 729.6 (1.2 V strap).
+- Landed (commit eb06bbe). Sign-off runs S18 and S19 (`.ci/run` on clean clones of eb06bbe, the same value in every
+  row of the sign-off table): core.toml SIGNOFF PASS (6460.6 um2); handover10n_d2 met, 354.6 and 729.6 ring periods,
+  where at the 1.2 V strap VSTO rose to 1.226 V, 10 mV under D2's 0.03 mV/us trip (on so slow a rise D2 trips at its
+  settled level); coldstart_mismatch 12 of 12 (611.5-1002.4 us); det 300 of 300 samples at or over 30 mV (49.1 mV the
+  least). The cost, listed in signoff/pending: the typical cold start's pass_late 155.7 mV (S8: 128.1 mV); the peaks
+  at 0.4-0.6 V higher (cold start at sf 0 C 0.6 V: VSTO 2.477 V, VPSC 2.849 V, S8 2.225 and 2.597 V; hand-over at ss 0
+  C 0.6 V, 0.9 V strap: 2.451 and 2.875 V, S8 2.23 and 2.65 V); d1_lag found DET1 risen at two of ten points (S8:
+  four); CI's user time 427.1 minutes in S19 (S8: 302.9).
 - Seen in det's samples with MNL alone and left: at ss 70 C, 0.9 V strap, sample 5 fired D1 at 0.619 V, 0.2 V
   under its D2, at the end of the 0.6 V hold (the start-up's kick of entry 43; the draws differ from S8's, since
   the netlist's device order sets them).
