@@ -70,7 +70,7 @@ the core alone, extracted. Ranges are over the runs that gave a figure; runs wit
 | input_power: 0.3 V, VSTO held at 1.0 V (<= 4 uW) | sch | 0.820 uW (141 nA into 1.0 V, f_ck 203 kHz) | - | - | met |
 | model_agreement (<= 20 %) | model and sch | 29.7 % (transistors 329.1 us, model 231.5 us) | - | - | pending (S5: 16.0 %) |
 | model_10nf_d2: model against transistors, 10 nF from D2 - 30 mV, 1.2 V strap (<= 20 %) | model and sch | 13.3 % (transistors 3.62 ms, 729.6 periods; model 4.11 ms, 832.9 periods) | - | - | met |
-| handover_10nf (stretch, <= 100 ms) | model | 77.5 ms (10 nF from 0 V, 1.2 V strap) | - | - | met (stretch) |
+| handover_10nf (stretch, <= 100 ms) | model | 77.5 ms (10 nF from 0 V, 1.2 V strap; the model's 10 nF hand-over at D2 within 13.3 % of the transistors', model_10nf_d2) | - | - | met (stretch) |
 | startup_250mv (stretch, <= 1000 us) | sch | - | 160.7-293.2 us at tt, ss and sf 70 C; no start within 1.5 ms at the other 7 | - | stretch, not met |
 | pass_late (project, <= 100 mV) | sch | 155.7 mV | 281-1160 mV, over at all 20 | - | pending (typical too) |
 | pwrup_ratio (project, <= 0.1) | ext | 0.062 (0 C), 0.054 (70 C) | 0.029-0.073 | - | met |

@@ -102,7 +102,7 @@ Min/max are over the corners that each row names (processes tt, ss, ff, sf, fs a
 | Ring frequency, 0.3 V | sch, S19 | | 203 kHz | | |
 | Model against transistors, 50 pF hand-over, 1.2 V strap | model and sch, S19 | | 29.7 % (transistors 329.1 us, model 231.5 us) | | <= 20 % |
 | Model against transistors, 10 nF hand-over at D2, 1.2 V strap | model and sch, S19 | | 13.3 % (transistors 3.62 ms, model 4.11 ms) | | <= 20 % |
-| Hand-over of 10 nF, 0 V to the load closed, 1.2 V strap, 0.3 V | model, S19 | | 77.5 ms | | <= 100 ms (stretch) |
+| Hand-over of 10 nF, 0 V to the load closed, 1.2 V strap, 0.3 V | model, S19 | | 77.5 ms (the model on the landed core; its 10 nF hand-over at D2 agrees with the transistors within 13.3 %, row model_10nf_d2) | | <= 100 ms (stretch) |
 
 Near a trip the detectors' second stage, an inverter of W 0.42 L 12 a side on the first stage's high-impedance node,
 conducts from VSTO while that node passes mid-rail: the core draws at most 26.0 nA before D1 and 37.6 nA before D2
