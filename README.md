@@ -17,7 +17,7 @@ drain, withheld at ss and sf 70 C with the 0.9 V strap, where DET1 fires in the 
 power-up (core entry 43), and model_agreement, 29.7 % against 20 %. The project's own rows on the detectors' lag
 (d1_lag, pass_late) and the peaks at 0.4-0.6 V are not met: VSTO reaches 2.48 V and VPSC 2.85 V in the cold start
 at sf 0 C, 0.6 V. They stand in signoff/pending with their reasons and attempts, and doc/datasheet.md lists them.
-Every figure below is from run **S19**: `.ci/run` (`make venv && make test`: `signoff run signoff/core.toml`, then
+Every figure here and below is from run **S19** unless another run is named: `.ci/run` (`make venv && make test`: `signoff run signoff/core.toml`, then
 `signoff run signoff/narkick.toml`) on a clean clone of commit eb06bbe, 2026-12-23, with an empty HOME, on 8 cores;
 S18, the same command on the same commit earlier that day, gave the same value in every row of the sign-off table (in 49.1 minutes, 360.8 minutes of user time). S19 is
 named wherever it is cited; S8 is the run of the fourth design before its second stage was lengthened (commit

@@ -157,7 +157,7 @@ side is now W 0.42 L 12 (two L 6 in series): the ratio of the L 2 stage, a stren
 design): the core's peak draw 26.0 nA before D1 and 37.6 nA before D2 at tt 27 C (121 nA at ff 70 C, 586 nA with
 L 2), the DC trips 1.145 V and 1.224 V (L 2: 1.146 V and 1.224 V). The cost is Z's load: 10.1 um2 of gate (some
 85 fF) against 2.5 um2, so the first stage's slew on a decided Z falls and the lag grows: L 16 a side lagged so
-far that VPSC passed 1.8 V in the typical hand-over at the 0.9 V strap, and a limit in place of the length (an LVT
+far that VPSC passed 1.8 V in the typical hand-over at the 0.9 V strap (1.808 V, sign-off run S17), and a limit in place of the length (an LVT
 PMOS on PB over MP2A) moves the threshold to Z near 0.5 V, where DET1 fired on a half-decided Z after fast ramps
 (core entry 45, attempts 5 and 6). In sign-off run S19 the 10 nF hand-over at D2 closes the load after 354.6 ring
 periods (0.9 V strap) and 729.6 (1.2 V strap), with 3000 allowed (row handover10n_d2).
